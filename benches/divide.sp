@@ -1,0 +1,57 @@
+Divide bench
+
+* Circuit
+.include ../cells/isspra_top.spice
+
+* Defaults for a run by hand
+.param vdd=1.8 fin=2e9 vin=0.2
+.param tsettle=20n cycles=100
+.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} tstep={0.01/fin}
+.csparam tstop={tsettle + (cycles + 2)*4/fin}
+
+* Sources
+vsup vdd 0 {vdd}
+vsp sp 0 sin(0 {vin/4} {fin})
+rsp sp inp 50
+vsn sn 0 sin(0 {-vin/4} {fin})
+rsn sn inn 50
+iiref iref 0 50u
+
+* Device under test
+xdut vdd 0 inp inn iref out isspra_top
+cload out 0 50f
+
+.control
+save v(out) i(vsup)
+tran $&tstep $&tstop
+
+* Count correct cycles
+let t0 = -1
+meas tran t0 when v(out)=vth rise=1 td=tsettle
+let correct = 0
+let k = 1
+let tlast = t0
+while t0 > 0 and k <= cycles
+  let tedge = -1
+  meas tran tedge when v(out)=vth rise=$&k td=t0+0.1/fin
+  if tedge < 0
+    break
+  end
+  if abs(tedge - t0 - 4*k/fin) < 0.5/fin
+    let correct = correct + 1
+  end
+  let tlast = tedge
+  let k = k + 1
+end
+if t0 > 0
+  echo "cycles = $&correct"
+end
+
+* Mean supply current over the counted cycles
+if tlast > t0
+  meas tran isup avg i(vsup) from=t0 to=tlast
+  let idd_ma = -isup*1e3
+  echo "idd_ma = $&idd_ma"
+end
+.endc
+.end

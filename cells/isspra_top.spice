@@ -1,0 +1,20 @@
+* Isspra top level
+
+.include isspra_inbuf.spice
+.include isspra_div2a.spice
+.include isspra_div2b.spice
+.include isspra_d2s.spice
+.include isspra_bias.spice
+
+.subckt isspra_top vdd vss inp inn iref out
+
+* Clock path
+xinbuf vdd vss inp inn vbn ck1p ck1n isspra_inbuf
+xdiv2a vdd vss vbn ck1p ck1n ck2p ck2n isspra_div2a
+xdiv2b vdd vss vbn ck2p ck2n q2p q2n isspra_div2b
+xd2s vdd vss q2p q2n out isspra_d2s
+
+* Replica bias, loop closed at the top
+xbias vdd vss iref rep rep vbn isspra_bias
+
+.ends isspra_top

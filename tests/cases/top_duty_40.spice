@@ -1,0 +1,14 @@
+* Divide-by-4 stand-in with a 40% duty cycle at the half-supply crossing
+.subckt isspra_top vdd vss inp inn iref out
+vout out vss pulse(0 {vdd} {1.3/fin} 20p 20p {1.6/fin-20p} {4/fin})
+rsupply vdd vss 1.8k
+* Divider nets that the duty bench kicks
+rck2p ck2p vss 1k
+rck2n ck2n vss 1k
+rq2p q2p vss 1k
+rq2n q2n vss 1k
+* Pin terminations
+rterminp inp vss 1k
+rterminn inn vss 1k
+rtermiref iref vss 1k
+.ends isspra_top

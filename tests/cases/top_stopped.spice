@@ -1,0 +1,14 @@
+* Stopped stand-in, its output parked at mid-rail
+.subckt isspra_top vdd vss inp inn iref out
+rhigh vdd out 20k
+rlow out vss 10k
+* Divider nets that the duty bench kicks
+rck2p ck2p vss 1k
+rck2n ck2n vss 1k
+rq2p q2p vss 1k
+rq2n q2n vss 1k
+* Pin terminations
+rterminp inp vss 1k
+rterminn inn vss 1k
+rtermiref iref vss 1k
+.ends isspra_top

@@ -1,0 +1,44 @@
+"""Cycle count and supply current of the divide bench on stand-ins with known answers."""
+
+import pytest
+
+AT_2GHZ = dict(vdd=1.8, fin=2e9, vin=0.2)
+
+
+def test_ideal_divider_counts_every_cycle(bench):
+    figures = bench("divide", "top_divide_by_4.spice", **AT_2GHZ)
+    assert figures["cycles"] == [100]
+    assert figures["idd_ma"] == [pytest.approx(1.0, rel=1e-3)]
+
+
+def test_ideal_divider_at_the_low_end(bench):
+    figures = bench("divide", "top_divide_by_4.spice", vdd=1.62, fin=0.5e9, vin=0.2)
+    assert figures["cycles"] == [100]
+    assert figures["idd_ma"] == [pytest.approx(0.9, rel=1e-3)]
+
+
+def test_divide_by_two_counts_nothing(bench):
+    figures = bench("divide", "top_divide_by_2.spice", **AT_2GHZ)
+    assert figures["cycles"] == [0]
+    assert figures["idd_ma"] == [pytest.approx(0.5, rel=1e-3)]
+
+
+def test_missing_edge_stops_the_count(bench):
+    figures = bench("divide", "top_missing_edge.spice", **AT_2GHZ)
+    assert figures["cycles"] == [49]
+
+
+def test_extra_edge_stops_the_count(bench):
+    figures = bench("divide", "top_extra_edge.spice", **AT_2GHZ)
+    assert figures["cycles"] == [29]
+
+
+def test_drifting_edges_leave_the_window(bench):
+    figures = bench("divide", "top_slow_drift.spice", **AT_2GHZ)
+    assert figures["cycles"] == [12]
+
+
+def test_stopped_output_prints_no_figure(bench):
+    figures = bench("divide", "top_stopped.spice", **AT_2GHZ)
+    assert "cycles" not in figures
+    assert "idd_ma" not in figures
