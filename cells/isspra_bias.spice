@@ -28,7 +28,10 @@ xrload4 load3 rep vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xrhead1 rep head1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; two units, the 0.2 V div2a head at an eighth of its current
 xrhead2 head1 drain vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xsense drain high common vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; a quarter of a div2a sense device, gate at data high
-xclock common iref tail vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08   ; a quarter of a div2a track-side clock device, gate at clock high
+* The clock copy is a switch with its gate at vdd, not at the clock high. At the ss corners the latch
+* tails sit partly in triode, and a replica tail copying them would pull vbn up until every tail is
+* overdriven. A saturated replica tail sets the current of a saturated latch tail instead.
+xclock common vdd tail vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08   ; a quarter of a div2a track-side clock device
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16   ; three unit fingers, a quarter of a div2a tail
 
 * Amplifier bias
