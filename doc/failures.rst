@@ -18,6 +18,54 @@ Three times the edges at 0.5 GHz and 200 mVpp
 First buffer stage short of gain
    With 2 or 3 unit loads the first stage could not reach the needed gain, which goes roughly as gm/Id times half the swing. Its loads were raised to 5 units (0.9 V swing) with a wider LVT pair at l = 0.25 um.
 
+Replica bias
+------------
+
+The replica carried two thirds of its current
+   With Rref from vdd to iref and the head copy above the load, the amplifier equalised the drop of six units against fourteen units of Rref, so the replica ran at 116 uA instead of 175 uA. The head copy was moved below rep, so rep carries the load drop alone while the sense device still sees an on device's drain voltage.
+
+Head copy in the reference string
+   Putting the head copy into the reference string instead moved iref to vdd - 0.6 V and broke the swing target. It was dropped for the fix above.
+
+Replica current 2% high
+   With the load hanging straight from vdd the replica's sense drain sat 0.2 V above a latch's, and its current came out 1.4 to 2% high. The two-unit copy below rep removed this.
+
+Amplifier offset of 9 mV
+   The degeneration magnified the mirror's mismatch, and the offset sigma was 9.1 mV with a short LVT pair and a w = 2, l = 1 mirror. A larger pair and a w = 4, l = 4 mirror brought it to 2.0 mV.
+
+Phase margin lost to the long mirror
+   The long mirror's pole cut the ff_cold phase margin to 64 degrees with a 1.5 pF Miller cap. The cap was raised to 2 pF.
+
+Replica stack of the wrong devices
+   The first replica copied standard nfets of 1 and 1.5 um, while div2a had moved to LVT pairs. The loop drove vbn to 0.92 V at tt, the whole circuit drew 5.0 mA, and div2a failed to divide in mismatch samples. The replica now copies div2a's LVT sense and track devices at a quarter of their width, and vbn is 0.83 V at tt.
+
+Every tail overdriven at ss_hot
+   At ss_hot the LVT clock device needs about 1.0 V of gate drive at the latch current density, so with its gate at the clock high (vdd - 0.4 V) the replica tail sat at 0.12 V, in triode. The loop raised vbn to 0.95 V to force the replica current, the saturated tails of div2b and the buffer then carried up to 60% more, the buffer output collapsed to 60 mVpp and the dividers free-ran. The replica's clock copy is now a switch with its gate at vdd, so its tail stays saturated (0.27 V at ss_hot). Every latch swing then lies between 328 and 485 mV over the corners. The latch tails themselves keep only 0.18 to 0.24 V at the ss corners, against the 0.45 V of the headroom budget, which is the next thing to mend in the clock path.
+
+Dividers that never left the balanced state
+   A simulated start has no noise, so the dividers stayed balanced to under 1 uV through the whole supply ramp. The start-up bench adds three 1 fC current pulses on one output of each stage during the ramp.
+
+vbn overshoot during the ramp
+   vbn rises to the rail during the ramp and comes down at about 1 V/us, so a 2 us run would miss a settle time above about 1 us. The bench runs to 3 us, which still leaves ten output periods after a settle time at the 2000 ns limit.
+
+Converter
+---------
+
+52.5% at tt
+   A 2:1 squaring inverter tripped below the crossing of the amplifier output, so its output was high 47% of the time. The inverter is now 3:1.
+
+Duty sigma of 1.2%
+   The offsets of the small squaring inverters acted on the slow amplifier edges. Doubling the amplifier and the inverters brought the sigma to 0.35% at tt.
+
+Driver skew at ss_cold
+   A 2:1 driver lost 2.3 points at ss_cold, where the standard pfet is weak. The driver is now 3:1.
+
+Feedback resistor sized from R C alone
+   A first 200 kOhm resistor was chosen for a 45 ns R C, but the amplifier's gain shortens the real time constant and the gate droop at ff_cold would have passed 90 mV. The resistor is 280 kOhm.
+
+A duty cycle printed for a divide-by-2 output
+   In one mismatch sample on an early top level the output ran at fin/2 and the bench still printed a duty cycle. The bench now also checks that the mean period is 4/fin within 1%.
+
 Benches
 -------
 
@@ -32,3 +80,12 @@ A shared measure script replaced the circuit
 
 The noise analysis was refused after a save
    A save list restricts every later analysis, and .noise then stops with no data. The noise runs now come before the save, and edge slopes are taken from deriv() with a find-when measure because the measure's own deriv is not supported in a control block.
+
+Control-block syntax in the duty bench
+   ``>`` inside a ``let`` is read as output redirection, ``min`` is not a function of vectors, and ``$&{k+1}`` is not substituted. The bench uses ``gt``, ``vecmin`` and separate count vectors.
+
+Swing bench read a free-running stage at ss_hot
+   With the static clock low at vdd - 0.8 V, the LVT clock device of the off side still conducted at ss_hot, both latches of a stage tracked at once and the stage free-ran, so three latches were read as undecided. The static clock low is now at ground, so each tail is wholly steered and the bench reads I R.
+
+A bench stand-in crashed ngspice
+   A stand-in top level left iref fed by the bench's current source with nothing else on it, and ngspice crashed on the .ic line of the duty bench. Every stand-in now terminates its pins.
