@@ -88,4 +88,4 @@ The CPU time of each bench was measured by running the decks of one sign-off run
 | noise | 1 | 12 s | 16 s | | | | 0.3 min | 0.2 min |
 | Total | 79 | | | | | | 45 min | 80 min |
 
-The benches of the model, the self-test logic and its flow are not written yet, so they are not in the table. The whole sign-off run took CI_WALL of wall time on 8 cores. On a 2-core machine the same CPU time would take about 23 minutes.
+The benches of the model, the self-test logic and its flow are not written yet, so they are not in the table. The whole of `.ci/run` on a clean clone, package installs included, took 7 min 14 s of wall time and 51 CPU-minutes on 8 cores on 2026-12-20. On a 2-core machine the same CPU time would take about 25 minutes.
