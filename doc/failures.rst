@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was made. Figures are from the schematic.
+Each entry is a failure met while the first cut was built, with its cause and the fix that was made. Figures are from the schematic. Those of the clock path come from development runs of the chain with vbn from a stand-in diode, those of the bias from development runs with stand-in tails or the whole circuit, those of the converter from runs of d2s on a stand-in driver, and the swings and corner results quoted after a fix from the sign-off run of 2026-12-20.
 
 Clock path
 ----------
