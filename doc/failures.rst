@@ -37,10 +37,10 @@ Phase margin lost to the long mirror
    The long mirror's pole cut the ff_cold phase margin to 64 degrees with a 1.5 pF Miller cap. The cap was raised to 2 pF.
 
 Replica stack of the wrong devices
-   The first replica copied standard nfets of 1 and 1.5 um, while div2a had moved to LVT pairs. The loop drove vbn to 0.92 V at tt, the whole circuit drew 5.0 mA, and div2a failed to divide in mismatch samples. The replica now copies div2a's LVT sense and track devices at a quarter of their width, and vbn is 0.83 V at tt.
+   The first replica copied standard nfets of 1 and 1.5 um, while div2a had moved to LVT pairs. The loop drove vbn to 0.92 V at tt, the whole circuit drew 5.0 mA, and div2a failed to divide in mismatch samples. The replica now copies div2a's LVT sense and track devices at a quarter of their width, and vbn is 0.83 V at tt (a development run of the whole circuit with each block on its own supply).
 
 Every tail overdriven at ss_hot
-   At ss_hot the LVT clock device needs about 1.0 V of gate drive at the latch current density, so with its gate at the clock high (vdd - 0.4 V) the replica tail sat at 0.12 V, in triode. The loop raised vbn to 0.95 V to force the replica current, the saturated tails of div2b and the buffer then carried up to 60% more, the buffer output collapsed to 60 mVpp and the dividers free-ran. The replica's clock copy is now a switch with its gate at vdd, so its tail stays saturated (0.27 V at ss_hot). Every latch swing then lies between 328 and 485 mV over the corners. The latch tails themselves keep only 0.18 to 0.24 V at the ss corners, against the 0.45 V of the headroom budget, which is the next thing to mend in the clock path.
+   At ss_hot the LVT clock device needs about 1.0 V of gate drive at the latch current density, so with its gate at the clock high (vdd - 0.4 V) the replica tail sat at 0.12 V, in triode. The loop raised vbn to 0.95 V to force the replica current, the saturated tails of div2b and the buffer then carried up to 60% more, the buffer output collapsed to 60 mVpp and the dividers free-ran. The replica's clock copy is now a switch with its gate at vdd, so its tail stays saturated (0.27 V at ss_hot in a development run of the swing bench with the tail nodes probed). Every latch swing then lies between 328 and 485 mV over the corners in the sign-off run. The latch tails themselves keep only 0.18 to 0.24 V at the ss corners in the same probed run, against the 0.45 V of the headroom budget, which is the next thing to mend in the clock path.
 
 Dividers that never left the balanced state
    A simulated start has no noise, so the dividers stayed balanced to under 1 uV through the whole supply ramp. The start-up bench adds three 1 fC current pulses on one output of each stage during the ramp.
@@ -89,3 +89,6 @@ Swing bench read a free-running stage at ss_hot
 
 A bench stand-in crashed ngspice
    A stand-in top level left iref fed by the bench's current source with nothing else on it, and ngspice crashed on the .ic line of the duty bench. Every stand-in now terminates its pins.
+
+Decks failed when run by hand at tt
+   Run by plain ngspice outside sign-off, every tt deck stopped at the model check with "Pclm is not positive" for one nfet_01v8_lvt bin (div2b's 1.7 um fingers), while the ss decks ran. The PDK's own start-up settings turn that check off. A deck run by hand needs a .spiceinit beside it holding ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``, which is what the CPU-time runs of the README used.
