@@ -30,11 +30,4 @@ xsct sst clkn stail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=3 ad=1.74 as=1
 xsch sht clkp stail vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74   ; hold side, as the master
 xstail stail vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06   ; 12 unit fingers, 0.7 mA
 
-* Wire loads
-cw_top top vss 6f
-cw_mp mp vss 4f
-cw_mn mn vss 4f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-
 .ends isspra_div2a
