@@ -1,26 +1,40 @@
 # Isspra build and sign-off
 
 CONFIG := signoff/isspra.toml
+LAYOUT_CONFIG := signoff/isspra_div2a.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS ?= $(shell nproc)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff pending clean
+.PHONY: sim test unit signoff pending clean layout layout-png
 
 # Divide bench at typical, 2.0 GHz and 200 mVpp
 sim:
 	signoff sim $(CONFIG) divide --corner tt --at fin=2e9 --at vin=0.2 --out build/sim -j 1
 
-# Unit tests, the whole sign-off run, then the pending list
-test:
+# Unit tests, the whole sign-off run of both configurations, then the pending list
+test: layout
 	$(PYTHON) -m pytest -v tests
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	  signoff run $(LAYOUT_CONFIG) -j $(JOBS) || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(LAYOUT_CONFIG) -j $(JOBS)
+
+# Drawn div2a, written to build/layout/isspra_div2a.gds
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/isspra_div2a.tcl
+
+# Picture of the drawn div2a for the documents
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/isspra_div2a_png.py
 
 pending:
 	@echo "Open items (signoff/pending):"

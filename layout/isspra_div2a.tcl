@@ -1,14 +1,15 @@
 # Isspra div2a layout
 
-# Sizes, as in cells/isspra_div2a.spice (w is the total width of a device)
+# Sizes, as in cells/isspra_div2a.spice (w is the total width of a device,
+# a load is units in series and the head units in parallel)
 set sizes {
-    sense  {model nfet_01v8_lvt w 10 l 0.15 nf 2}
-    cross  {model nfet_01v8_lvt w 10 l 0.15 nf 2}
-    track  {model nfet_01v8_lvt w 9  l 0.15 nf 3}
-    hold   {model nfet_01v8_lvt w 15 l 0.15 nf 5}
-    tail   {model nfet_01v8     w 60 l 0.5  nf 12}
-    load   {w 1.41 l 1.25 units 1}
-    head   {w 1.41 l 1.25 units 4}
+    sense  {model nfet_01v8_lvt w 16 l 0.15 nf 4}
+    cross  {model nfet_01v8_lvt w 16 l 0.15 nf 4}
+    track  {model nfet_01v8_lvt w 16 l 0.15 nf 4}
+    hold   {model nfet_01v8_lvt w 24 l 0.15 nf 6}
+    tail   {model nfet_01v8     w 48 l 0.5  nf 12}
+    load   {w 1.41 l 1.25 units 2}
+    head   {w 1.41 l 1.25 units 2}
 }
 
 # Routing pitches in um
@@ -110,14 +111,25 @@ proc clock_strip {track hold src t_drain t_gate h_drain h_gate} {
     return [list $gates $cols]
 }
 
-# Interleave units so that each pair is common-centroid
-proc unit_order {units pattern} {
+# Interleave the units of two devices: ABBA keeps a pair common-centroid,
+# ABAB interdigitates it, and an uneven pair is spread symmetrically
+proc unit_order {a_units b_units pattern} {
     set order ""
     if {$pattern eq "ABBA"} {
-        if {$units % 2 != 0} {error "ABBA needs an even unit count"}
-        for {set i 0} {$i < $units / 2} {incr i} {append order ABBA}
+        if {$a_units != $b_units || $a_units % 2 != 0} {error "ABBA needs two equal, even unit counts"}
+        for {set i 0} {$i < $a_units / 2} {incr i} {append order ABBA}
+    } elseif {$pattern eq "ABAB"} {
+        if {$a_units != $b_units} {error "ABAB needs two equal unit counts"}
+        for {set i 0} {$i < $a_units} {incr i} {append order AB}
     } else {
-        for {set i 0} {$i < $units} {incr i} {append order AB}
+        # Place the rarer device's units between those of the other
+        set many [expr {$a_units > $b_units ? "A" : "B"}]
+        set few [expr {$many eq "A" ? "B" : "A"}]
+        set n_many [expr {max($a_units, $b_units)}]
+        set n_few [expr {min($a_units, $b_units)}]
+        if {$n_many != $n_few + 1} {error "no symmetric order for $a_units and $b_units units"}
+        for {set i 0} {$i < $n_few} {incr i} {append order $many $few}
+        append order $many
     }
     return $order
 }
@@ -263,13 +275,19 @@ proc latch_lists {side} {
     global latch units sizes track_fingers hold_fingers tail_fingers
     set n $latch($side)
     # Sense pair: A drives on from in, B drives op from ip
-    set sense [pair_strip [unit_order $units(sense) ABAB] [dict get $n st] \
+    set sense [pair_strip [unit_order $units(sense) $units(sense) ABAB] [dict get $n st] \
         [dict get $n on] [dict get $n in] [dict get $n op] [dict get $n ip]]
     # Cross pair: A drives on from op, B drives op from on
-    set cross [pair_strip [unit_order $units(cross) ABBA] [dict get $n ht] \
+    set cross [pair_strip [unit_order $units(cross) $units(cross) ABBA] [dict get $n ht] \
         [dict get $n on] [dict get $n op] [dict get $n op] [dict get $n on]]
-    set clock [clock_strip $track_fingers $hold_fingers [dict get $n tail] \
-        [dict get $n st] [dict get $n ckt] [dict get $n ht] [dict get $n ckh]]
+    # Clock pair: even finger counts interleave by units, odd ones meet once
+    if {$track_fingers % 2 == 0 && $hold_fingers % 2 == 0} {
+        set clock [pair_strip [unit_order [expr {$track_fingers / 2}] [expr {$hold_fingers / 2}] spread] \
+            [dict get $n tail] [dict get $n st] [dict get $n ckt] [dict get $n ht] [dict get $n ckh]]
+    } else {
+        set clock [clock_strip $track_fingers $hold_fingers [dict get $n tail] \
+            [dict get $n st] [dict get $n ckt] [dict get $n ht] [dict get $n ckh]]
+    }
     set gates {dummy}
     set cols {vss vss}
     for {set i 0} {$i < $tail_fingers / 2} {incr i} {
@@ -384,14 +402,17 @@ foreach s $strip_models {
     }
 }
 
-# Resistor array: dummy, master loads, head, slave loads, dummy
+# Resistor array: each load is two units in series, drawn as a hairpin whose
+# middle joins the upper ends, and the head node runs along the lower ends.
+# Each body is {lower upper}, and a dummy is shorted end to end.
 set load [dict get $sizes load]
 set head [dict get $sizes head]
-set bodies {dummy}
-for {set i 0} {$i < [dict get $load units]} {incr i} {lappend bodies mp mn}
-for {set i 0} {$i < [dict get $head units]} {incr i} {lappend bodies vdd}
-for {set i 0} {$i < [dict get $load units]} {incr i} {lappend bodies outn outp}
-lappend bodies dummy
+if {[dict get $load units] != 2} {error "the array is drawn for loads of two units in series"}
+set bodies {{top dummy}}
+lappend bodies [list top mp1] [list top mn1] [list mn mn1] [list mp mp1]
+for {set i 0} {$i < [dict get $head units]} {incr i} {lappend bodies {top vdd}}
+lappend bodies [list top sp1] [list top sn1] [list outn sn1] [list outp sp1]
+lappend bodies {top dummy}
 set nx [llength $bodies]
 set res_w [dict get $load w]
 set res_pitch [expr {$res_w + 0.48}]
@@ -408,20 +429,52 @@ proc pad {i} {
     return [list [expr {$x + 0.05}] [expr {$x + $res_w - 0.05}]]
 }
 
-# Join the upper ends into the shared head node
-rect metal1 [lindex [pad 0] 0] [expr {$ay1 - 1.6}] [lindex [pad [expr {$nx - 1}]] 1] [expr {$ay1 - 0.5}]
-
-# Short each dummy end to end
-foreach i [list 0 [expr {$nx - 1}]] {
-    rect metal1 {*}[lindex [list [lindex [pad $i] 0]] 0] [expr {$ay0 + 0.03}] [lindex [pad $i] 1] [expr {$ay1 - 0.03}]
+proc pad_center {i} {
+    lassign [pad $i] p0 p1
+    return [expr {($p0 + $p1) / 2.0}]
 }
 
-# Join the lower ends of the head to vdd
-set first_head [lsearch $bodies vdd]
-set last_head [lsearch -all $bodies vdd]
-set last_head [lindex $last_head end]
-rect metal1 [lindex [pad $first_head] 0] [expr {$ay0 + 0.5}] [lindex [pad $last_head] 1] [expr {$ay0 + 1.6}]
-set vdd_label [list [lindex [pad $first_head] 0] [expr {$ay0 + 0.5}] [lindex [pad $last_head] 1] [expr {$ay0 + 1.6}]]
+proc bodies_with {end net} {
+    global bodies
+    set found {}
+    for {set i 0} {$i < [llength $bodies]} {incr i} {
+        if {[lindex $bodies $i $end] eq $net} {lappend found $i}
+    }
+    return $found
+}
+
+# Short each dummy end to end
+foreach i [bodies_with 1 dummy] {
+    lassign [pad $i] p0 p1
+    rect metal1 $p0 [expr {$ay0 + 0.03}] $p1 [expr {$ay1 - 0.03}]
+}
+
+# Join the lower ends of the head node on metal 2
+set top_pads [bodies_with 0 top]
+set head_row [expr {$ay0 + 1.0}]
+rect metal2 [expr {[pad_center [lindex $top_pads 0]] - 0.3}] [expr {$head_row - $bar_width / 2}] \
+    [expr {[pad_center [lindex $top_pads end]] + 0.3}] [expr {$head_row + $bar_width / 2}]
+foreach i $top_pads {via1 [pad_center $i] $head_row}
+
+# Join the middle of each hairpin, on metal 1 where its ends are neighbours
+set mid_row [expr {$ay1 - 1.0}]
+foreach net {mp1 mn1 sp1 sn1} {
+    lassign [bodies_with 1 $net] i j
+    if {$j == $i + 1} {
+        rect metal1 [lindex [pad $i] 0] [expr {$ay1 - 1.6}] [lindex [pad $j] 1] [expr {$ay1 - 0.5}]
+    } else {
+        rect metal2 [expr {[pad_center $i] - 0.3}] [expr {$mid_row - $bar_width / 2}] \
+            [expr {[pad_center $j] + 0.3}] [expr {$mid_row + $bar_width / 2}]
+        via1 [pad_center $i] $mid_row
+        via1 [pad_center $j] $mid_row
+    }
+}
+
+# Join the upper ends of the head to vdd
+set vdd_pads [bodies_with 1 vdd]
+set vdd_label [list [lindex [pad [lindex $vdd_pads 0]] 0] [expr {$ay1 - 1.6}] \
+    [lindex [pad [lindex $vdd_pads end]] 1] [expr {$ay1 - 0.5}]]
+rect metal1 {*}$vdd_label
 
 # Drop each load's lower end to a bar of the band below, choosing rows and
 # stub positions so that no stub meets a trunk of another net
@@ -433,7 +486,7 @@ foreach side {L R} nets {{mp mn} {outp outn}} {
         set ok 1
         set trial {}
         foreach net $nets row $rows {
-            set i [lsearch $bodies $net]
+            set i [bodies_with 0 $net]
             lassign [pad $i] p0 p1
             set found 0
             set own [trunk_x $side [role_of $side $net]]
