@@ -156,6 +156,12 @@ proc note_tap {side net y} {
 # Bars wait until the trunks are placed: {side net y x_near}
 set bars {}
 
+proc by_count {counts a b} {
+    set d [expr {[dict get $counts $b] - [dict get $counts $a]}]
+    if {$d != 0} {return $d}
+    return [string compare $a $b]
+}
+
 # Draw one strip of fingers and its bars
 proc strip {name side x y model w l gates cols} {
     global bar_pitch bar_width bars
@@ -168,8 +174,14 @@ proc strip {name side x y model w l gates cols} {
     set diff_bottom [expr {$y0 + 0.44}]
     set diff_top [expr {$diff_bottom + $w}]
 
-    # Column bars inside the diffusion
-    set col_nets [lsort -unique $cols]
+    # Column bars inside the diffusion, the most used net (the source) in
+    # the middle so that the two drains never run side by side
+    set counts [dict create]
+    foreach net $cols {dict incr counts $net}
+    set col_nets [lsort -command [list by_count $counts] [dict keys $counts]]
+    if {[llength $col_nets] == 3} {
+        set col_nets [list [lindex $col_nets 1] [lindex $col_nets 0] [lindex $col_nets 2]]
+    }
     set n [llength $col_nets]
     if {$w < 0.5 * $n} {error "$name: fingers too narrow for $n column bars"}
     set i 0
