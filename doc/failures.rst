@@ -92,3 +92,29 @@ A bench stand-in crashed ngspice
 
 Decks failed when run by hand at tt
    Run by plain ngspice outside sign-off, every tt deck stopped at the model check with "Pclm is not positive" for one nfet_01v8_lvt bin (div2b's 1.7 um fingers), while the ss decks ran. The PDK's own start-up settings turn that check off. A deck run by hand needs a .spiceinit beside it holding ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``, which is what the CPU-time runs of the README used.
+
+Layout of div2a
+---------------
+
+The figures of this section come from the extracted layout (Magic, capacitance only) of layout/isspra_div2a.tcl, with the other blocks as schematics. The first drawing was made to the first-cut sizes, and the whole analog configuration passed on it. The layout was then redrawn to the settled sizes (0.35 mA a latch, two-unit series loads) by editing the script's size table.
+
+Slave sense pair wired to the wrong inputs
+   The script first gave both latches the same input names, but the slave's sense pair takes the master's outputs in the opposite order (xssp drains outn from mp, where xmsp drains mn from outn). LVS of the first drawing reported mp and mn wired differently. The slave's two inputs were exchanged in the script's net table.
+
+Vias without their metal overhang
+   Square via areas of 0.26 um left 0.055 um of metal 1 wherever a line ended at its via, and KLayout's via.5a and Magic's via.5a - via.4a rules flagged 67 and 972 places. Every via now carries a metal 1 patch 0.03 um longer vertically and a metal 2 patch 0.03 um wider horizontally, since vias always join a vertical metal 1 line to a horizontal metal 2 bar.
+
+Load stub beside its own trunk
+   A stub dropped from a load resistor landed 0.08 um from the trunk of its own net. Metal on one net still needs its spacing (m1.2), because the two pieces only meet on metal 2. The stub is now placed on its own trunk where the pad allows it, or at least 0.43 um from any trunk that reaches its height.
+
+Sense pairs too far from a tap
+   With one tap row under the tails, the sense pairs lay more than 15 um from a substrate tap (LU.2, 36 places). A second vss tap row is placed above the cross pairs.
+
+Wire loads refused by LVS
+   LVS refuses the schematic's cw_ wire-load capacitors as ideal elements. They were removed once div2a was drawn, and the extracted netlist now carries the wiring.
+
+Stage runs voided by a missing edge
+   Above its speed the extracted div2a drops edges, the edge measure then finds nothing and sign-off voids the run instead of printing a low count. The stage bench lists tedge in may_fail, as the divide bench does.
+
+Speed lost to extraction
+   Each output net of the drawn div2a carries 21.6 to 23.1 fF of extracted wiring capacitance, against the 6 and 12 fF wire loads that the schematic had. About 5.5 fF of it lies between the two outputs of each latch, mostly gate-to-drain coupling inside the cross-coupled pairs. In the stage bench at ss_hot with 200 mVpp, the schematic without wire loads divides at 3, 4 and 5 GHz, while the extracted div2a divides at 3 GHz and fails at 4 GHz. The 2.0 GHz row keeps a margin of more than 1 GHz at that corner.

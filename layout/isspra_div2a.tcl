@@ -145,15 +145,7 @@ proc pair_fingers {size pattern} {
     return [list [expr {double($w) / $fingers}] $fingers]
 }
 
-# Connection records: net -> list of {side y}
-set taps [dict create]
-
-proc note_tap {side net y} {
-    global taps
-    dict lappend taps "$side $net" $y
-}
-
-# Bars wait until the trunks are placed: {side net y x_near}
+# Bars wait until the trunks are placed: {side net y xs}
 set bars {}
 
 proc by_count {counts a b} {
@@ -162,14 +154,20 @@ proc by_count {counts a b} {
     return [string compare $a $b]
 }
 
+# Width of a strip, known before it is placed so the master can be right-aligned
+proc strip_width {l nf} {
+    set pitch [expr {$l < 0.26 ? $l + 0.33 : $l + 0.29}]
+    return [expr {$nf * $pitch + 0.29}]
+}
+
 # Draw one strip of fingers and its bars
 proc strip {name side x y model w l gates cols} {
     global bar_pitch bar_width bars
     set nf [llength $gates]
     set bbox [place $name sky130_fd_pr__$model $x $y [list w $w l $l nf $nf guard 0]]
     lassign $bbox x0 y0 x1 y1
-    set height [expr {$y1 - $y0}]
     set pitch [expr {($x1 - $x0 - 0.29) / $nf}]
+    if {abs($x1 - $x0 - [strip_width $l $nf]) > 0.01} {error "$name: generator pitch differs from strip_width"}
     set alternate [expr {$l < 0.26 && $nf > 1}]
     set diff_bottom [expr {$y0 + 0.44}]
     set diff_top [expr {$diff_bottom + $w}]
@@ -252,12 +250,6 @@ proc strip {name side x y model w l gates cols} {
     return [list $x0 $x1 $bottom_extent $top_extent]
 }
 
-# Height that a strip will take, for stacking
-proc strip_width {model w l nf} {
-    set pitch [expr {$l < 0.26 ? $l + 0.33 : $l + 0.29}]
-    return [expr {$nf * $pitch + 0.29}]
-}
-
 # Start a fresh top cell
 cellname rename (UNNAMED) isspra_div2a
 snap internal
@@ -274,6 +266,7 @@ set track_width [expr {double([dict get $sizes track w]) / $track_fingers}]
 set hold_width [expr {double([dict get $sizes hold w]) / $hold_fingers}]
 if {abs($track_width - $hold_width) > 1e-6} {error "clock pair fingers differ in width"}
 set tail_fingers [dict get $sizes tail nf]
+if {$tail_fingers % 2 != 0} {error "a tail needs an even finger count"}
 set tail_width [expr {double([dict get $sizes tail w]) / $tail_fingers}]
 
 # Nets of each latch: own outputs, inputs, inner nodes and clocks
@@ -316,14 +309,14 @@ lassign [latch_lists R] sense_R cross_R clock_R tail_R
 
 # Column widths and the channel between the latches
 set strip_models [list \
-    [list tail nfet_01v8 $tail_width [dict get $sizes tail l] $tail_L] \
-    [list clock nfet_01v8_lvt $track_width [dict get $sizes track l] $clock_L] \
-    [list cross nfet_01v8_lvt $finger_width(cross) [dict get $sizes cross l] $cross_L] \
-    [list sense nfet_01v8_lvt $finger_width(sense) [dict get $sizes sense l] $sense_L]]
+    [list tail [dict get $sizes tail model] $tail_width [dict get $sizes tail l] $tail_L] \
+    [list clock [dict get $sizes track model] $track_width [dict get $sizes track l] $clock_L] \
+    [list cross [dict get $sizes cross model] $finger_width(cross) [dict get $sizes cross l] $cross_L] \
+    [list sense [dict get $sizes sense model] $finger_width(sense) [dict get $sizes sense l] $sense_L]]
 set column_width 0
 foreach s $strip_models {
     lassign $s role model fw l lists
-    set column_width [expr {max($column_width, [strip_width $model $fw $l [llength [lindex $lists 0]]])}]
+    set column_width [expr {max($column_width, [strip_width $l [llength [lindex $lists 0]]])}]
 }
 set trunk_count [llength $trunk_roles]
 set channel_left [expr {$column_width + 0.5}]
@@ -382,7 +375,7 @@ foreach s $strip_models {
     }
     set y [expr {$y + [llength [lsort -unique $bottom_nets]] * $bar_pitch}]
 
-    set width [strip_width $model $fw $l $nf]
+    set width [strip_width $l $nf]
     set extent_L [strip ${role}_master L [expr {$column_width - $width}] $y $model $fw $l {*}$lists_L]
     set extent_R [strip ${role}_slave R $right_column $y $model $fw $l {*}$lists_R]
     set y [expr {max([lindex $extent_L 3], [lindex $extent_R 3]) + $strip_gap}]
