@@ -117,4 +117,4 @@ Stage runs voided by a missing edge
    Above its speed the extracted div2a drops edges, the edge measure then finds nothing and sign-off voids the run instead of printing a low count. The stage bench lists tedge in may_fail, as the divide bench does.
 
 Speed lost to extraction
-   Each output net of the drawn div2a carries 21.6 to 23.1 fF of extracted wiring capacitance, against the 6 and 12 fF wire loads that the schematic had. About 5.5 fF of it lies between the two outputs of each latch, mostly gate-to-drain coupling inside the cross-coupled pairs. In the stage bench at ss_hot with 200 mVpp, the schematic without wire loads divides at 3, 4 and 5 GHz, while the extracted div2a divides at 3 GHz and fails at 4 GHz. The 2.0 GHz row keeps a margin of more than 1 GHz at that corner.
+   Each output net of the drawn div2a carries 21.6 to 23.1 fF of extracted wiring capacitance, against the 6 and 12 fF wire loads that the schematic had. About 5.5 fF of it lies between the two outputs of each latch, mostly gate-to-drain coupling inside the cross-coupled pairs. In the stage bench at ss_hot with 200 mVpp, the schematic without wire loads divides at 3, 4 and 5 GHz, while the extracted div2a divides up to 3.75 GHz and gives no correct cycle at 4 GHz. At tt the extracted div2a still divides at 5 GHz. The 2.0 GHz row keeps a margin of 1.75 GHz at ss_hot, so the drawing was kept as it is.
