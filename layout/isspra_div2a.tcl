@@ -273,8 +273,12 @@ set tail_width [expr {double([dict get $sizes tail w]) / $tail_fingers}]
 set latch(L) {op mp on mn ip outp in outn st mst ht mht tail mtail ckt clkp ckh clkn}
 set latch(R) {op outp on outn ip mn in mp st sst ht sht tail stail ckt clkn ckh clkp}
 
-# Trunk order from the column edge, so no output runs beside another output
-set trunk_roles {op st on ht ip tail in ckt vbn ckh vss}
+# Trunks of the shared nets run in the channel between the latches, and
+# those of each latch's own inner nodes on its outer side, which keeps the
+# channel and the output jumpers short. The order is from the column edge,
+# with vss and vbn between outputs.
+set trunk_roles {op vss on vbn ip ckt in ckh}
+set outer_roles {st ht tail}
 
 proc latch_lists {side} {
     global latch units sizes track_fingers hold_fingers tail_fingers
@@ -319,12 +323,22 @@ foreach s $strip_models {
     set column_width [expr {max($column_width, [strip_width $l [llength [lindex $lists 0]]])}]
 }
 set trunk_count [llength $trunk_roles]
-set channel_left [expr {$column_width + 0.5}]
+set outer_width [expr {[llength $outer_roles] * $trunk_pitch + 0.5}]
+set left_column $outer_width
+set channel_left [expr {$left_column + $column_width + 0.5}]
 set channel_right [expr {$channel_left + 2 * $trunk_count * $trunk_pitch + 0.3}]
 set right_column [expr {$channel_right + 0.5}]
+set right_outer [expr {$right_column + $column_width + 0.5}]
 
 proc trunk_x {side role} {
-    global trunk_roles trunk_pitch channel_left channel_right
+    global trunk_roles outer_roles trunk_pitch channel_left channel_right outer_width right_outer
+    set i [lsearch $outer_roles $role]
+    if {$i >= 0} {
+        if {$side eq "L"} {
+            return [expr {$outer_width - 0.8 - $i * $trunk_pitch}]
+        }
+        return [expr {$right_outer + 0.3 + $i * $trunk_pitch}]
+    }
     set i [lsearch $trunk_roles $role]
     if {$i < 0} {error "no trunk for $role"}
     if {$side eq "L"} {
@@ -352,7 +366,7 @@ proc tap_row {x0 x1 y} {
 }
 
 # Tap the substrate along the bottom, the one ground
-set total_width [expr {$right_column + $column_width}]
+set total_width [expr {$right_outer + $outer_width - 0.5}]
 set y 0.0
 tap_row 0.3 [expr {$total_width - 0.3}] $y
 set y [expr {$y + 0.6 + $strip_gap}]
@@ -376,7 +390,7 @@ foreach s $strip_models {
     set y [expr {$y + [llength [lsort -unique $bottom_nets]] * $bar_pitch}]
 
     set width [strip_width $l $nf]
-    set extent_L [strip ${role}_master L [expr {$column_width - $width}] $y $model $fw $l {*}$lists_L]
+    set extent_L [strip ${role}_master L [expr {$left_column + $column_width - $width}] $y $model $fw $l {*}$lists_L]
     set extent_R [strip ${role}_slave R $right_column $y $model $fw $l {*}$lists_R]
     set y [expr {max([lindex $extent_L 3], [lindex $extent_R 3]) + $strip_gap}]
 
@@ -394,7 +408,7 @@ foreach s $strip_models {
     # Tap the substrate again above the cross pairs, which keeps every
     # device within the 15 um of the latch-up rule
     if {$role eq "cross"} {
-        foreach side {L R} x0 [list 0.3 $right_column] x1 [list $column_width [expr {$total_width - 0.3}]] {
+        foreach side {L R} x0 [list $left_column $right_column] x1 [list [expr {$left_column + $column_width}] [expr {$right_column + $column_width}]] {
             tap_row $x0 $x1 $y
             set xs {}
             for {set x [expr {$x0 + 0.4}]} {$x < $x1 - 0.3} {set x [expr {$x + 2.0}]} {
