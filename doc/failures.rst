@@ -117,4 +117,4 @@ Stage runs voided by a missing edge
    Above its speed the extracted div2a drops edges, the edge measure then finds nothing and sign-off voids the run instead of printing a low count. The stage bench lists tedge in may_fail, as the divide bench does.
 
 Speed lost to extraction
-   Each output net of the drawn div2a carried 21.6 to 23.1 fF of extracted wiring capacitance, against the 6 and 12 fF wire loads that the schematic had. About 12.5 fF of it lies in the device strips and their own bars (a Magic extraction of the strips alone), so the trunks and jumpers of the channel between the latches carry the other 9 to 10 fF. About 5.5 fF couples the two outputs of a latch, 1.4 fF of it inside the cross-coupled pair and most of the rest on the complementary gate bars, which run side by side above and below each pair. Spacing those bars 1.0 um apart and the jumpers 0.8 um apart took only 0.5 fF off each output and grew the area by 20% (1582 to 1905 um2), so it was not kept. Moving the trunks of each latch's inner nodes (its two tail-pair drains and its tail) to the latch's outer side narrowed the channel from 13.5 to 9.9 um and brought the outputs to 20.6 to 21.9 fF, which is the drawing kept. In the stage bench at ss_hot with 200 mVpp, the schematic without wire loads divides at 3, 4 and 5 GHz, while the extracted div2a divides up to 3.75 GHz and gives no correct cycle at 4 GHz. At tt the extracted div2a still divides at 5 GHz. The 2.0 GHz row keeps a margin of 1.75 GHz at ss_hot, so the drawing was kept as it is.
+   The first drawing to the settled sizes gave each output net 21.6 to 23.1 fF of extracted wiring capacitance, against the 6 and 12 fF wire loads that the schematic had. A Magic extraction of the device strips with their own bars alone gives about 12.5 fF an output, so the trunks and jumpers of the channel between the latches carried the other 9 to 10 fF. About 5.5 fF couples the two outputs of a latch, 1.4 fF of it inside the cross-coupled pair. Spacing the complementary gate bars 1.0 um apart and the jumpers 0.8 um apart took only 0.5 fF off each output and grew the area by 20% (1582 to 1905 um2), so it was not kept. Moving the trunks of each latch's inner nodes (the clock pair's two drains and the tail node) to the latch's outer side narrowed the channel from 13.5 to 9.9 um and brought the outputs to 20.6 to 21.9 fF, and that drawing is kept. In the stage bench at ss_hot with 200 mVpp, the schematic without wire loads divides at 3, 4 and 5 GHz, while the extracted div2a divides up to 3.75 GHz and gives no correct cycle at 4 GHz. At tt the extracted div2a still divides at 5 GHz. The 2.0 GHz row keeps a margin of 1.75 GHz at ss_hot.
