@@ -63,7 +63,8 @@ proc place {name generator x y params} {
 
 # Finger sequences
 # A pair strip holds two devices of shared-drain units in the given order,
-# with a dummy at each end tied to the outer source column.
+# with a dummy at each end whose gate and both sides sit on the source net.
+# LVS drops such shorted dummies, so the schematic has none.
 proc pair_strip {order src a_drain a_gate b_drain b_gate} {
     set gates {dummy}
     set cols [list $src $src]
@@ -81,8 +82,8 @@ proc pair_strip {order src a_drain a_gate b_drain b_gate} {
     return [list $gates $cols]
 }
 
-# The clock pair has odd finger counts, so the track fingers come first and
-# the drain columns are placed so that the two devices meet on a source column.
+# With odd finger counts the clock pair can't be split into units, so the
+# track fingers come first and the two devices meet on a source column.
 proc clock_strip {track hold src t_drain t_gate h_drain h_gate} {
     set fingers {}
     for {set i 0} {$i < $track} {incr i} {lappend fingers T}
@@ -423,7 +424,8 @@ foreach s $strip_models {
 
 # Resistor array: each load is two units in series, drawn as a hairpin whose
 # middle joins the upper ends, and the head node runs along the lower ends.
-# Each body is {lower upper}, and a dummy is shorted end to end.
+# Each body is {lower upper}. A dummy is shorted end to end on the head node,
+# which LVS drops like the transistor dummies.
 set load [dict get $sizes load]
 set head [dict get $sizes head]
 if {[dict get $load units] != 2} {error "the array is drawn for loads of two units in series"}
