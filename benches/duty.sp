@@ -7,9 +7,9 @@ Duty bench
 .param vdd=1.8 fin=1.6e9 vin=0.2
 
 * Settle time
-* The converter's input mean drifts from the amplifier trip point to the amplifier output mean after the
-* operating point, with a time constant of up to 27 ns at 1.6 GHz. Measuring starts after five and a half.
-* The time constant grows to 44 ns at 0.5 GHz, where tsettle must be 230 ns.
+* The converter's gates hold the divider's static level across their coupling caps after the operating
+* point, and the difference decays through the gate bias resistors with a time constant of up to 27 ns
+* (ss_cold) at any input frequency. Measuring starts after five and a half.
 .param tsettle=150n
 .csparam tsettle={tsettle} fin={fin}
 .tran 2p {tsettle + 34*4/fin} 0 20p
