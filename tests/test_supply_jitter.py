@@ -1,0 +1,58 @@
+"""TIE fit and ratio of the supply_jitter bench on stand-ins with known TIEs."""
+
+import pytest
+
+AT_10MHZ = dict(vdd=1.8, fin=0.5e9, vin=0.2, ftone=1e7)
+STAND_IN = "top_supply_tie.spice"
+REPORTED = ("tone_ps", "ref_tone_ps", "ratio", "cml_tone_ps", "tie_pp_ps", "drift_ps")
+
+
+def figures_of(bench, **params):
+    figures = bench("supply_jitter", STAND_IN, **AT_10MHZ, **params)
+    print({name: value for name, value in figures.items() if name in REPORTED})
+    return figures
+
+
+@pytest.mark.parametrize("tie_top, tie_ref", [("2p", "6p"), ("6p", "2p")])
+def test_known_tone_amplitudes_and_ratio(bench, tie_top, tie_ref):
+    figures = figures_of(bench, tie_top=tie_top, tie_ref=tie_ref, tie_divider="0.5p")
+    top = float(tie_top[:-1])
+    ref = float(tie_ref[:-1])
+    assert figures["tone_ps"] == [pytest.approx(top, rel=0.02)]
+    assert figures["ref_tone_ps"] == [pytest.approx(ref, rel=0.02)]
+    assert figures["ratio"] == [pytest.approx(top/ref, rel=0.03)]
+    assert figures["cml_tone_ps"] == [pytest.approx(0.5, abs=0.03)]
+
+
+def test_peak_to_peak_is_twice_the_amplitude(bench):
+    figures = figures_of(bench, tie_top="3p", tie_ref="5p")
+    assert figures["tie_pp_ps"] == [pytest.approx(6, rel=0.05)]
+    assert figures["ref_tie_pp_ps"] == [pytest.approx(10, rel=0.05)]
+    assert figures["drift_ps"] == [pytest.approx(0, abs=0.1)]
+
+
+def test_low_tone_spans_its_whole_period(bench):
+    figures = bench("supply_jitter", STAND_IN, vdd=1.8, fin=0.5e9, vin=0.2, ftone=1e6,
+                    tie_top="4p", tie_ref="8p")
+    assert figures["tone_ps"] == [pytest.approx(4, rel=0.02)]
+    assert figures["ratio"] == [pytest.approx(0.5, rel=0.03)]
+
+
+def test_vbn_ripple(bench):
+    figures = figures_of(bench, vbn_tone="5m")
+    assert figures["vbn_tone_mvpp"] == [pytest.approx(10, rel=0.02)]
+    assert figures["vbn_pp_mv"] == [pytest.approx(10, rel=0.02)]
+
+
+@pytest.mark.parametrize("stop", ["stop_top", "stop_ref"])
+def test_stopped_output_prints_no_figure(bench, stop):
+    figures = figures_of(bench, **{stop: "400n"})
+    for name in ("ratio", "tone_ps", "ref_tone_ps", "tie_pp_ps", "vbn_pp_mv"):
+        assert name not in figures
+
+
+def test_drifting_output_prints_no_figure(bench):
+    # 1e-5 of a period is 4 ps of drift over the 400 ns window
+    figures = figures_of(bench, rate_top="1e-5")
+    assert "ratio" not in figures
+    assert "tone_ps" not in figures
