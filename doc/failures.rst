@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was made. Figures are from the schematic. Those of the clock path come from development runs of the chain with vbn from a stand-in diode, those of the bias from development runs with stand-in tails or the whole circuit, those of the converter from runs of d2s on a stand-in driver, and the swings and corner results quoted after a fix from the sign-off run of 2026-12-20.
+Each entry is a failure met while the first cut was built, with its cause and the fix that was made. Figures are from the schematic. Those of the clock path come from development runs of the chain with vbn from a stand-in diode, those of the bias from development runs with stand-in tails or the whole circuit, those of the converter from runs of d2s on a stand-in driver, and the swings and corner results quoted after a fix from the sign-off run of 2026-12-20. The entries on the differential converter come from runs of the whole circuit with `signoff sim`, one bench at one corner, and from the converter alone on a stand-in input, all on the schematic.
 
 Clock path
 ----------
@@ -66,6 +66,24 @@ Feedback resistor sized from R C alone
 A duty cycle printed for a divide-by-2 output
    In one mismatch sample on an early top level the output ran at fin/2 and the bench still printed a duty cycle. The bench now also checks that the mean period is 4/fin within 1%.
 
+Differential converter
+----------------------
+
+Out moved 38 ps pp under a supply tone
+   The first converter's single-ended amplifiers tripped at about vdd/2 while div2b's common mode follows vdd, and its squaring inverters fought a keeper of nearly their strength, so a 20 mVpp, 10 MHz tone on vdd moved out by 38 ps pp at 1 GHz in (tt). The converter now compares inp with inn in one self-biased complementary amplifier (the Bazes form) and squares its output with two inverters. The supply_jitter bench at 0.5 GHz in, tt, reads 7.6 ps pp at 10 MHz and 4.7 ps pp at 1 MHz.
+
+The amplifier misses its 40 ps
+   From div2b's crossing to its own output crossing the amplifier takes 62 to 80 ps at tt, and the converter as a whole 190 to 210 ps against the 150 ps budget (delay probes at 0.5 and 1.6 GHz in). The gate difference rises through zero at only about 3.5 mV/ps, and the amplifier's output node is loaded mostly by its own drains. Doubling the whole amplifier cut its delay only from 88 to 80 ps (at 1.6 GHz in), and neither doubling the tails alone nor halving the amplifier lowered the converter's supply sensitivity, so the delay was left as it is.
+
+Idle amplifier at mid-rail
+   With the input absent both gates rest at the bias node, and a 10% wider output-side pfet only lifts the amplifier 80 mV above it (a gain near 12), so sq sat at 0.63 V at ff_cold and the driver's nfet conducted. A 50% wider pfet put sq at the rail but cost 1.8 points of duty at tt (49.98% without an offset, 51.75% with it). A keeper on sq of a quarter of the squaring inverter held it too, but added 20 ps of delay and 8% to the delay's supply sensitivity in a static probe at 1.75 and 1.85 V. The fix is the 10% offset with a keeper of a tenth of the inverter. With no input and in three mismatch samples, sq then rests at 0.11 to 0.25 V and out at the rail at tt and ff_cold, and the converter draws 0.40 and 0.79 mA, nearly all of it the amplifier's quiescent current. The duty cycle at tt is 50.5%.
+
+Operating point of the converter alone on its unstable state
+   The keeper makes sq bistable, and at ss_cold one DC operating point of the converter alone came out with out at 0.52 V, a state that no transient keeps. Idle behaviour is read from transients only.
+
+Supply-induced jitter above a third of the CMOS reference
+   The specification's ratio of 0.33 is not met. The supply_jitter bench (0.5 GHz in, 20 mVpp tone) reads ratios of 0.35 to 0.41 at 1 MHz and 0.53 to 1.18 at 10 MHz over the four corners. Three attempts at tt and 10 MHz, each a supply_jitter run on the schematic, are recorded here. The first Bazes converter, with a 2-stage inverter chain, read 0.74 (3.9 ps against 5.3 ps). Larger inverters, doubled amplifier tails, a halved amplifier and a 3-stage chain read 0.81, 0.75, 0.94 and 1.02. LVT nfets in the inverters with a weaker keeper read 0.71, the best. At 1 MHz, where vbn moves only 2 to 8 mVpp, and at 10 MHz with the bias block on a clean supply, the ratio is 0.35 to 0.47, so that is the converter's own share. A static probe at 1.75 and 1.85 V gives 0.21 ps/mV for the converter, about 0.1% of its delay per mV, so its share of the budget (about 1 ps at tt) would take a converter delay near 100 ps. The rest at 10 MHz comes from vbn's ripple, which moves div2b's crossing (0.9 to 1.8 ps) and modulates the swing that reaches the converter. vbn's ripple is 14.5 to 16.5 mVpp at 10 MHz and 2.2 to 7.7 mVpp at 1 MHz.
+
 Benches
 -------
 
@@ -92,3 +110,10 @@ A bench stand-in crashed ngspice
 
 Decks failed when run by hand at tt
    Run by plain ngspice outside sign-off, every tt deck stopped at the model check with "Pclm is not positive" for one nfet_01v8_lvt bin (div2b's 1.7 um fingers), while the ss decks ran. The PDK's own start-up settings turn that check off. A deck run by hand needs a .spiceinit beside it holding ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``, which is what the CPU-time runs of the README used.
+
+Reference tone varied with the rest of the deck
+   With the step at a hundredth of an input period, the reference divider's fitted tone at tt and 10 MHz read 4.86 to 5.48 ps in runs that differed only in the converter, because every device shares the time points. Halving the step at tt (a supply_jitter run with step_fraction = 0.005) moved the ratio from 0.3969 to 0.3968 at 1 MHz and from 0.715 to 0.671 at 10 MHz, and the reference's tone by 3% and 7%, so the ratio carries about 6% of numerical error at 10 MHz. The halved step costs twice the CPU time (195 s at 1 MHz), so the bench keeps a hundredth of an input period.
+
+A low tone needs a whole period
+   A fit of the tone over part of its period trades it against the offset and drift terms. The supply_jitter window is at least one tone period (1 us at 1 MHz) and at least 400 ns, and drift over the window is fitted beside the tone and printed as drift_ps.
+
