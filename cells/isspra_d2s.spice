@@ -3,7 +3,7 @@
 .subckt isspra_d2s vdd vss inp inn out
 
 * Input coupling, bottom plate on the input
-xcap_p gp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF passes 80% of the input swing past the pair's gates
+xcap_p gp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF passes 78% of the input swing to the gates
 xcap_n gn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Gate bias from the amplifier's own bias node
@@ -13,23 +13,23 @@ xbias_p gp bias vss sky130_fd_pr__res_high_po w=0.35 l=100   ; 100 kOhm, 23 to 2
 xbias_n gn bias vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * Self-biased complementary amplifier
-xpair_np bias gp nsrc vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   ; 0.35 mA quiescent at tt
-xpair_nn amp gn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xpair_pp bias gp psrc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   ; shortest LVT pfet
+xpair_np bias gp nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16   ; the converter draws 0.4 mA at 2.0 GHz in, tt
+xpair_nn amp gn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+xpair_pp bias gp psrc vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16   ; shortest LVT pfet
 * The output-side pfet is 10% wider than its partner, about 6 mV of built-in offset, so that an idle
 * amplifier leans high and the keeper below can hold the inverters at the rails.
-xpair_pn amp gn psrc vdd sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.35 nf=2 ad=1.914 as=3.828 pd=13.78 ps=27.56
-xtail_n nsrc bias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   ; drops 0.15 V at tt
-xtail_p psrc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74   ; drops 0.17 V at tt
+xpair_pn amp gn psrc vdd sky130_fd_pr__pfet_01v8_lvt w=19.8 l=0.35 nf=2 ad=2.871 as=5.742 pd=20.38 ps=40.76
+xtail_n nsrc bias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16   ; drops 0.15 V at tt
+xtail_p psrc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74   ; drops 0.17 V at tt
 
 * Output inverters
-xinv_n sq amp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; LVT nfets cut the delay's supply sensitivity by a tenth
-xinv_p sq amp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdriver_n out sq vss vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96   ; fanout near three on each stage
-xdriver_p out sq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74   ; duty 49.3 to 50.9% over the corners
+xinv_n sq amp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; LVT nfets cut the delay's supply sensitivity by a tenth
+xinv_p sq amp vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xdriver_n out sq vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16   ; 10 to 90% in 66 ps up and 56 ps down into 50 fF at tt
+xdriver_p out sq vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32   ; duty 49.3 to 51.7% over the corners with mismatch
 
 * Keeper on sq
-xkeeper_n sq out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; a tenth of the squaring inverter
+xkeeper_n sq out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; under a tenth of the squaring inverter
 xkeeper_p sq out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads and MIM bottom plates

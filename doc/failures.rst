@@ -70,19 +70,19 @@ Differential converter
 ----------------------
 
 Out moved 38 ps pp under a supply tone
-   The first converter's single-ended amplifiers tripped at about vdd/2 while div2b's common mode follows vdd, and its squaring inverters fought a keeper of nearly their strength, so a 20 mVpp, 10 MHz tone on vdd moved out by 38 ps pp at 1 GHz in (tt). The converter now compares inp with inn in one self-biased complementary amplifier (the Bazes form) and squares its output with two inverters. The supply_jitter bench at 0.5 GHz in, tt, reads 7.6 ps pp at 10 MHz and 4.7 ps pp at 1 MHz.
+   The first converter's single-ended amplifiers tripped at about vdd/2 while div2b's common mode follows vdd, and its squaring inverters fought a keeper of nearly their strength, so a 20 mVpp, 10 MHz tone on vdd moved out by 38 ps pp at 1 GHz in (tt). The converter now compares inp with inn in one self-biased complementary amplifier (the Bazes form) and squares its output with two inverters. The supply_jitter bench at 0.5 GHz in, tt, reads 7.5 ps pp at 10 MHz and 4.1 ps pp at 1 MHz.
 
 The amplifier misses its 40 ps
-   From div2b's crossing to its own output crossing the amplifier takes 62 to 80 ps at tt, and the converter as a whole 190 to 210 ps against the 150 ps budget (delay probes at 0.5 and 1.6 GHz in). The gate difference rises through zero at only about 3.5 mV/ps, and the amplifier's output node is loaded mostly by its own drains. Doubling the whole amplifier cut its delay only from 88 to 80 ps (at 1.6 GHz in), and neither doubling the tails alone nor halving the amplifier lowered the converter's supply sensitivity, so the delay was left as it is.
+   From div2b's crossing to its own output crossing the amplifier takes 59 ps at tt, and the converter as a whole 181 ps to a rising and 202 ps to a falling out, against the 150 ps budget (a delay probe at 0.5 GHz in). The gate difference rises through zero at only about 3.5 mV/ps, and the amplifier's output node is loaded mostly by its own drains. Doubling a first, smaller amplifier cut its delay only from 88 to 80 ps (at 1.6 GHz in). The amplifier that was kept is three times that first one, and with larger inverters it lowers the converter's supply sensitivity by 14% (0.209 to 0.180 ps/mV in a static probe at 1.75 and 1.85 V) for 0.12 mA more current at 2.0 GHz in.
 
 Idle amplifier at mid-rail
-   With the input absent both gates rest at the bias node, and a 10% wider output-side pfet only lifts the amplifier 80 mV above it (a gain near 12), so sq sat at 0.63 V at ff_cold and the driver's nfet conducted. A 50% wider pfet put sq at the rail but cost 1.8 points of duty at tt (49.98% without an offset, 51.75% with it). A keeper on sq of a quarter of the squaring inverter held it too, but added 20 ps of delay and 8% to the delay's supply sensitivity in a static probe at 1.75 and 1.85 V. The fix is the 10% offset with a keeper of a tenth of the inverter. With no input and in three mismatch samples, sq then rests at 0.11 to 0.25 V and out at the rail at tt and ff_cold, and the converter draws 0.40 and 0.79 mA, nearly all of it the amplifier's quiescent current. The duty cycle at tt is 50.5%.
+   With the input absent both gates rest at the bias node, and a 10% wider output-side pfet only lifts the amplifier 80 mV above it (a gain near 12), so sq sat at 0.63 V at ff_cold and the driver's nfet conducted. A 50% wider pfet put sq at the rail but cost 1.8 points of duty at tt (49.98% without an offset, 51.75% with it). A keeper on sq of a quarter of the squaring inverter held it too, but added 20 ps of delay and 8% to the delay's supply sensitivity in a static probe at 1.75 and 1.85 V. The fix is the 10% offset with a keeper of a tenth of the inverter. With no input and in three mismatch samples, sq then rests at 0.09 to 0.22 V and out at the rail at tt and ff_cold, and the converter draws 0.59 to 0.61 mA and 1.16 to 1.19 mA, nearly all of it the amplifier's quiescent current. The duty cycle at tt is 50.7 to 51.5% over six mismatch samples.
 
 Operating point of the converter alone on its unstable state
    The keeper makes sq bistable, and at ss_cold one DC operating point of the converter alone came out with out at 0.52 V, a state that no transient keeps. Idle behaviour is read from transients only.
 
 Supply-induced jitter above a third of the CMOS reference
-   The specification's ratio of 0.33 is not met. The supply_jitter bench (0.5 GHz in, 20 mVpp tone) reads ratios of 0.35 to 0.41 at 1 MHz and 0.53 to 1.18 at 10 MHz over the four corners. Three attempts at tt and 10 MHz, each a supply_jitter run on the schematic, are recorded here. The first Bazes converter, with a 2-stage inverter chain, read 0.74 (3.9 ps against 5.3 ps). Larger inverters, doubled amplifier tails, a halved amplifier and a 3-stage chain read 0.81, 0.75, 0.94 and 1.02. LVT nfets in the inverters with a weaker keeper read 0.71, the best. At 1 MHz, where vbn moves only 2 to 8 mVpp, and at 10 MHz with the bias block on a clean supply, the ratio is 0.35 to 0.47, so that is the converter's own share. A static probe at 1.75 and 1.85 V gives 0.21 ps/mV for the converter, about 0.1% of its delay per mV, so its share of the budget (about 1 ps at tt) would take a converter delay near 100 ps. The rest at 10 MHz comes from vbn's ripple, which moves div2b's crossing (0.9 to 1.8 ps) and modulates the swing that reaches the converter. vbn's ripple is 14.5 to 16.5 mVpp at 10 MHz and 2.2 to 7.7 mVpp at 1 MHz.
+   The specification's ratio of 0.33 is not met. The supply_jitter bench (0.5 GHz in, 20 mVpp tone) reads ratios of 0.35 to 0.40 at 1 MHz and 0.49 to 1.12 at 10 MHz over the four corners. Three attempts at tt and 10 MHz, each a supply_jitter run on the schematic, are recorded here. The first Bazes converter, with a 2-stage inverter chain, read 0.74 (3.9 ps against 5.3 ps). Larger inverters, doubled amplifier tails, a halved amplifier and a 3-stage chain read 0.81, 0.75, 0.94 and 1.02. LVT nfets in the inverters with a weaker keeper read 0.71, and with an amplifier 1.5 times larger and larger inverters, the design that was kept, 0.70 (0.35 at 1 MHz). At 1 MHz, where vbn moves only 2 to 8 mVpp, and at 10 MHz with the bias block on a clean supply, the ratio is 0.35 to 0.47, so that is the converter's own share. A static probe at 1.75 and 1.85 V gives 0.18 ps/mV for the converter, about 0.1% of its delay per mV, so its share of the budget (about 1 ps at tt) would take a converter delay near 100 ps. The rest at 10 MHz comes from vbn's ripple, which moves div2b's crossing (0.9 to 1.8 ps) and modulates the swing that reaches the converter. vbn's ripple is 14.5 to 16.5 mVpp at 10 MHz and 2.2 to 7.7 mVpp at 1 MHz.
 
 Benches
 -------
