@@ -1,7 +1,8 @@
 Supply jitter bench
 
 * Circuit
-* The kit's standard cells of the CMOS reference come from the sign-off configuration's spice include.
+* The PDK's standard cells of the CMOS reference come from the sign-off configuration's spice include.
+* Their SPICE netlist has no junction areas, so the reference is not the characterised cell.
 .include ../cells/isspra_top.spice
 
 * Defaults for a run by hand
@@ -9,8 +10,8 @@ Supply jitter bench
 .param tsettle=200n step_fraction=0.01
 
 * Run length
-* The fit spans at least one tone period and at least 400 ns, an integer number of tone periods
-* for the tones of the sign-off row (1 and 10 MHz).
+* The fit spans at least one tone period and at least 400 ns. vbn's tone is read by projection, which
+* needs a whole number of tone periods, as at 1 and 10 MHz.
 .param window={max(1/ftone, 400n)}
 .csparam fin={fin} ftone={ftone} vth={vdd/2} tsettle={tsettle} window={window}
 .csparam tstep={step_fraction/fin} tstop={tsettle + window + 8/fin}
@@ -76,7 +77,7 @@ foreach signal prescaler reference divider
       break
     end
     let times[k] = edge
-    let tfrom = edge + 0.5*period
+    let tfrom = edge + 0.1/fin
     let k = k + 1
   end
 

@@ -56,3 +56,10 @@ def test_drifting_output_prints_no_figure(bench):
     figures = figures_of(bench, rate_top="1e-5")
     assert "ratio" not in figures
     assert "tone_ps" not in figures
+
+
+def test_extra_edge_prints_no_figure(bench):
+    # out is high from 304 to 308 ns, so the dip adds a rising edge 1.1 ns after a true one
+    figures = figures_of(bench, glitch="305n")
+    assert "ratio" not in figures
+    assert "tone_ps" not in figures

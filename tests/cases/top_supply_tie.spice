@@ -1,11 +1,12 @@
 * Prescaler and CMOS reference stand-ins whose rising edges carry known sinusoidal TIEs
-.param tie_top=2p tie_divider=0.5p tie_ref=6p stop_top=1 stop_ref=1 vbn_tone=5m rate_top=0
+.param tie_top=2p tie_divider=0.5p tie_ref=6p stop_top=1 stop_ref=1 vbn_tone=5m rate_top=0 glitch=1
 
 * Edges at k*4/fin + tie*sin(2*pi*ftone*t) + rate*t, cut off after stop seconds
 .func edges(tie, stop, rate) { (time < stop) ? tanh(20*sin(2*pi*fin/4*(time - tie*sin(2*pi*ftone*time) - rate*time))) : -1 }
 
 .subckt isspra_top vdd vss inp inn iref out
-bout out vss v = {vdd/2}*(1 + edges(tie_top, stop_top, rate_top))
+* A 100 ps dip at glitch adds one rising edge while out is high
+bout out vss v = {vdd/2}*(1 + edges(tie_top, stop_top, rate_top)) - {vdd}*((time > glitch) ? ((time < glitch + 100p) ? 1 : 0) : 0)
 * Divider outputs and bias that the bench probes
 bq2p q2p vss v = {vdd - 0.2} + 0.2*edges(tie_divider, 1, 0)
 bq2n q2n vss v = {vdd - 0.2} - 0.2*edges(tie_divider, 1, 0)
