@@ -112,7 +112,7 @@ Decks failed when run by hand at tt
    Run by plain ngspice outside sign-off, every tt deck stopped at the model check with "Pclm is not positive" for one nfet_01v8_lvt bin (div2b's 1.7 um fingers), while the ss decks ran. The PDK's own start-up settings turn that check off. A deck run by hand needs a .spiceinit beside it holding ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``, which is what the CPU-time runs of the README used.
 
 Reference tone varied with the rest of the deck
-   With the step at a hundredth of an input period, the reference divider's fitted tone at tt and 10 MHz read 4.86 to 5.48 ps in runs that differed only in the converter, because every device shares the time points. Halving the step at tt (a supply_jitter run with step_fraction = 0.005, the converter as drawn in cells/) moved the ratio from 0.349 to 0.345 at 1 MHz and from 0.705 to 0.679 at 10 MHz. The prescaler's tone moved by under 1% and the reference's by 1.4% and 4.6%, so the ratio carries about 4% of numerical error at 10 MHz. The halved step costs twice the CPU time (190 s at 1 MHz), so the bench keeps a hundredth of an input period.
+   With the step at a hundredth of an input period, the reference divider's fitted tone at tt and 10 MHz read 4.86 to 5.48 ps in runs that differed only in the converter, because every device shares the time points. Halving the step at tt (a supply_jitter run of the present converter with step_fraction = 0.005) moved the ratio from 0.349 to 0.345 at 1 MHz and from 0.705 to 0.679 at 10 MHz. The prescaler's tone moved by under 1% and the reference's by 1.4% and 4.6%, so the ratio carries about 4% of numerical error at 10 MHz. The halved step costs twice the CPU time (190 s at 1 MHz), so the bench keeps a hundredth of an input period.
 
 A low tone needs a whole period
    A fit of the tone over part of its period trades it against the offset and drift terms. The supply_jitter window is at least one tone period (1 us at 1 MHz) and at least 400 ns, and drift over the window is fitted beside the tone and printed as drift_ps.
