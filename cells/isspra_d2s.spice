@@ -13,18 +13,19 @@ xbias_p gp bias vss sky130_fd_pr__res_high_po w=0.35 l=100   ; 100 kOhm, 23 to 2
 xbias_n gn bias vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * Self-biased complementary amplifier
+* The output node keeps the name an, where the noise bench reads the converter.
 xpair_np bias gp nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16   ; the converter draws 0.4 mA at 2.0 GHz in, tt
-xpair_nn amp gn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+xpair_nn an gn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 xpair_pp bias gp psrc vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16   ; shortest LVT pfet
 * The output-side pfet is 10% wider than its partner, about 6 mV of built-in offset, so that an idle
 * amplifier leans high and the keeper below can hold the inverters at the rails.
-xpair_pn amp gn psrc vdd sky130_fd_pr__pfet_01v8_lvt w=19.8 l=0.35 nf=2 ad=2.871 as=5.742 pd=20.38 ps=40.76
+xpair_pn an gn psrc vdd sky130_fd_pr__pfet_01v8_lvt w=19.8 l=0.35 nf=2 ad=2.871 as=5.742 pd=20.38 ps=40.76
 xtail_n nsrc bias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16   ; drops 0.15 V at tt
 xtail_p psrc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74   ; drops 0.17 V at tt
 
 * Output inverters
-xinv_n sq amp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; LVT nfets cut the delay's supply sensitivity by a tenth
-xinv_p sq amp vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinv_n sq an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; LVT nfets cut the delay's supply sensitivity by a tenth
+xinv_p sq an vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xdriver_n out sq vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16   ; 10 to 90% in 66 ps up and 56 ps down into 50 fF at tt
 xdriver_p out sq vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32   ; duty 49.3 to 51.7% over the corners with mismatch
 
@@ -40,7 +41,7 @@ cbottom_inn inn vss 3f
 cw_gp gp vss 1f
 cw_gn gn vss 1f
 cw_bias bias vss 2f
-cw_amp amp vss 1f
+cw_an an vss 1f
 cw_sq sq vss 2f
 cw_out out vss 2f
 
