@@ -8,8 +8,8 @@ Duty bench
 
 * Settle time
 * The converter's gates hold the divider's static level across their coupling caps after the operating
-* point, and the difference decays through the gate bias resistors with a time constant of up to 27 ns
-* (ss_cold) at any input frequency. Measuring starts after five and a half.
+* point, and the difference decays through the gate bias resistors with a time constant of up to 28 ns
+* (ss_cold) at any input frequency. Measuring starts after five of them.
 .param tsettle=150n
 .csparam tsettle={tsettle} fin={fin}
 .tran 2p {tsettle + 34*4/fin} 0 20p

@@ -162,7 +162,7 @@ foreach signal prescaler reference divider
     let pp_$signal = vecmax(residual) - vecmin(residual)
 
     * Refuse a signal that still drifts
-    * The converter's gates settle with a time constant of up to 27 ns, so 200 ns leaves well under
+    * The converter's gates settle with a time constant of up to 28 ns, so 200 ns leaves well under
     * 1 ps of drift. More means that the run started too early.
     if abs(drift_$signal) gt 1
       echo "$signal drifts by $&drift_$signal ps over the window, not settled"

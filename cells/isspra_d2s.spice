@@ -9,7 +9,7 @@ xcap_n gn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Gate bias from the amplifier's own bias node
 * div2b's outputs cross at vdd - I R / 2, where the pfet pair would carry nothing, so both gates sit at
 * the bias node instead. Equal resistors keep the gate difference at zero mean.
-xbias_p gp bias vss sky130_fd_pr__res_high_po w=0.35 l=100   ; 100 kOhm, 23 to 27 ns with the coupling cap
+xbias_p gp bias vss sky130_fd_pr__res_high_po w=0.35 l=100   ; 100 kOhm, 26 to 28 ns with the coupling cap and gates
 xbias_n gn bias vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * Self-biased complementary amplifier
