@@ -82,7 +82,7 @@ Operating point of the converter alone on its unstable state
    The keeper makes sq bistable, and at ss_cold one DC operating point of the converter alone came out with out at 0.52 V, a state that no transient keeps. Idle behaviour is read from transients only.
 
 Supply-induced jitter above a third of the CMOS reference
-   The specification's ratio of 0.33 is not met. The supply_jitter bench (0.5 GHz in, 20 mVpp tone) reads ratios of 0.35 to 0.40 at 1 MHz and 0.49 to 1.12 at 10 MHz over the four corners. Three attempts at tt and 10 MHz, each a supply_jitter run on the schematic, are recorded here. The first Bazes converter, with a 2-stage inverter chain, read 0.74 (3.9 ps against 5.3 ps). Larger inverters, doubled amplifier tails, a halved amplifier and a 3-stage chain read 0.81, 0.75, 0.94 and 1.02. LVT nfets in the inverters with a weaker keeper read 0.71, and with an amplifier 1.5 times larger and larger inverters, the design that was kept, 0.70 (0.35 at 1 MHz). At 1 MHz, where vbn moves only 2 to 8 mVpp, and at 10 MHz with the bias block on a clean supply, the ratio is 0.35 to 0.47, so that is the converter's own share. A static probe at 1.75 and 1.85 V gives 0.18 ps/mV for the converter, about 0.1% of its delay per mV, so its share of the budget (about 1 ps at tt) would take a converter delay near 100 ps. The rest at 10 MHz comes from vbn's ripple, which moves div2b's crossing (0.9 to 1.8 ps) and modulates the swing that reaches the converter. vbn's ripple is 14.5 to 16.5 mVpp at 10 MHz and 2.2 to 7.7 mVpp at 1 MHz.
+   The specification's ratio of 0.33 is not met. The supply_jitter bench (0.5 GHz in, 20 mVpp tone) reads ratios of 0.35 to 0.40 at 1 MHz and 0.49 to 1.12 at 10 MHz over the four corners. Three attempts at tt and 10 MHz, each a supply_jitter run on the schematic, are recorded here. The first Bazes converter, with a 2-stage inverter chain, read 0.74 (3.9 ps against 5.3 ps). Larger inverters, doubled amplifier tails, a halved amplifier and a 3-stage chain read 0.81, 0.75, 0.94 and 1.02. LVT nfets in the inverters with a weaker keeper read 0.71, and with an amplifier 1.5 times larger and larger inverters, the design that was kept, 0.70 (0.35 at 1 MHz). At 1 MHz, where vbn moves only 2 to 8 mVpp, and at 10 MHz with the bias block on a clean supply (tt and ff_cold), the present converter reads 0.32 to 0.40, so that is its own share. A static probe at 1.75 and 1.85 V gives 0.18 ps/mV for the converter, about 0.1% of its delay per mV, so its share of the budget (about 1 ps at tt) would take a converter delay near 100 ps. The rest at 10 MHz comes from vbn's ripple, which moves div2b's crossing (0.9 to 1.8 ps) and modulates the swing that reaches the converter. vbn's ripple is 14.5 to 16.5 mVpp at 10 MHz and 2.2 to 7.7 mVpp at 1 MHz.
 
 Benches
 -------
