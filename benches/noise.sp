@@ -21,32 +21,90 @@ iiref iref 0 50u
 xdut vdd 0 inp inn iref out isspra_top
 cload out 0 50f
 
-* Static copies, each stage held where its output crosses
+* Static copies, each stage held where its output crosses and loaded by its next stage
+* The clock and data levels are placeholders here. The control block sets them to the levels of the
+* running circuit before the noise analyses.
 iirefs irefs 0 50u
 xbias_s vdd 0 irefs reps reps vbns isspra_bias
+
+* Buffer, loaded by a first stage
 vbufp bufp 0 dc 0 ac 1
 vbufn bufn 0 dc 0
 xbuf_s vdd 0 bufp bufn vbns ck1ps ck1ns isspra_inbuf
+xbufload_s vdd 0 vbns ck1ps ck1ns loadap loadan isspra_div2a
+
+* First stage, master tracking
 vcka_p ckap 0 {vdd-0.4}
 vcka_n ckan 0 {vdd-0.8}
 vqa_p qap 0 dc {vdd-0.4} ac 1
 vqa_n qan 0 {vdd-0.4}
 xdiv2a_s vdd 0 vbns ckap ckan qap qan isspra_div2a
+
+* Second stage, master tracking
 vckb_p ckbp 0 {vdd-0.2}
 vckb_n ckbn 0 {vdd-0.6}
 vqb_p qbp 0 dc {vdd-0.2} ac 1
 vqb_n qbn 0 {vdd-0.2}
 xdiv2b_s vdd 0 vbns ckbp ckbn qbp qbn isspra_div2b
+
+* Converter, with the output load
 vd2s_p d2sp 0 dc {vdd-0.2} ac 1
 vd2s_n d2sn 0 {vdd-0.2}
 xd2s_s vdd 0 d2sp d2sn outs isspra_d2s
 cloads outs 0 50f
 
 .control
-* Find the converter's crossing level at the operating point
-op
-let trip = v(xd2s_s.an)
-set vtrip = "$&trip"
+* Run the whole circuit once
+* Every vector is kept, because a save list would leave the noise analyses below with no data.
+tran $&tstep $&tstop
+let tfrom = tstop - 4/fin
+
+* Read the levels of operation over the last output period
+meas tran ck1_high max v(xdut.ck1p) from=$&tfrom to=$&tstop
+meas tran ck1_low min v(xdut.ck1p) from=$&tfrom to=$&tstop
+meas tran ck2_high max v(xdut.ck2p) from=$&tfrom to=$&tstop
+meas tran ck2_low min v(xdut.ck2p) from=$&tfrom to=$&tstop
+meas tran q2_high max v(xdut.q2p) from=$&tfrom to=$&tstop
+meas tran q2_low min v(xdut.q2p) from=$&tfrom to=$&tstop
+let ck2_mid = (ck2_high + ck2_low)/2
+let q2_mid = (q2_high + q2_low)/2
+echo "noise: first-stage clock $&ck1_low to $&ck1_high V, second-stage clock $&ck2_low to $&ck2_high V"
+
+* Measure the edge slopes
+let buffer = v(xdut.ck1p) - v(xdut.ck1n)
+let first = v(xdut.xdiv2a.mp) - v(xdut.xdiv2a.mn)
+let second = v(xdut.xdiv2b.mp) - v(xdut.xdiv2b.mn)
+let converter = v(xdut.xd2s.an)
+let rate = deriv(buffer)
+let edge = 0
+meas tran edge find rate when buffer=0 rise=1 td=tsettle
+set slope0 = "$&edge"
+let rate = deriv(first)
+let edge = 0
+meas tran edge find rate when first=0 rise=1 td=tsettle
+set slope1 = "$&edge"
+let rate = deriv(second)
+let edge = 0
+meas tran edge find rate when second=0 rise=1 td=tsettle
+set slope2 = "$&edge"
+let converter_mean = 0
+meas tran converter_mean avg v(xdut.xd2s.an) from=$&tfrom to=$&tstop
+let rate = deriv(converter)
+let edge = 0
+meas tran edge find rate when converter=$&converter_mean rise=1 td=tsettle
+set slope3 = "$&edge"
+
+* Hold the static copies at those levels
+alter vcka_p dc = $&ck1_high
+alter vcka_n dc = $&ck1_low
+alter vqa_p dc = $&ck2_mid
+alter vqa_n dc = $&ck2_mid
+alter vckb_p dc = $&ck2_high
+alter vckb_n dc = $&ck2_low
+alter vqb_p dc = $&q2_mid
+alter vqb_n dc = $&q2_mid
+alter vd2s_p dc = $&q2_mid
+alter vd2s_n dc = $&q2_mid
 
 * Integrate each stage's output noise and read its density at 1 MHz
 noise v(ck1ps, ck1ns) vbufp dec 10 1k 100g
@@ -76,31 +134,6 @@ set total3 = "$&stage"
 noise v(xd2s_s.an) vd2s_p lin 1 1meg 1meg
 let stage = mean(onoise_spectrum)
 set spot3 = "$&stage"
-
-* Measure the edge slopes of the running circuit
-save v(xdut.ck1p) v(xdut.ck1n) v(xdut.xdiv2a.mp) v(xdut.xdiv2a.mn)
-+ v(xdut.xdiv2b.mp) v(xdut.xdiv2b.mn) v(xdut.xd2s.an)
-tran $&tstep $&tstop
-let buffer = v(xdut.ck1p) - v(xdut.ck1n)
-let first = v(xdut.xdiv2a.mp) - v(xdut.xdiv2a.mn)
-let second = v(xdut.xdiv2b.mp) - v(xdut.xdiv2b.mn)
-let converter = v(xdut.xd2s.an)
-let rate = deriv(buffer)
-let edge = 0
-meas tran edge find rate when buffer=0 rise=1 td=tsettle
-set slope0 = "$&edge"
-let rate = deriv(first)
-let edge = 0
-meas tran edge find rate when first=0 rise=1 td=tsettle
-set slope1 = "$&edge"
-let rate = deriv(second)
-let edge = 0
-meas tran edge find rate when second=0 rise=1 td=tsettle
-set slope2 = "$&edge"
-let rate = deriv(converter)
-let edge = 0
-meas tran edge find rate when converter=$vtrip rise=1 td=tsettle
-set slope3 = "$&edge"
 
 * Fold the white jitter of each output edge into half the output rate and add flicker
 let slopes = vector(4)*0
