@@ -1,72 +1,188 @@
 Swing bench
 
 * Circuit
-.include ../cells/isspra_bias.spice
-.include ../cells/isspra_div2a.spice
-.include ../cells/isspra_div2b.spice
+.include ../cells/isspra_top.spice
 
 * Defaults for a run by hand
-.param vdd=1.8
-.param tramp=1u tread=3u
-.csparam tread={tread}
+.param vdd=1.8 fin=0.5e9 vin=0.2
+.param tramp=0.5u tread=1u halves=20
+.csparam fin={fin} halves={halves} tstep={0.01/fin}
+.csparam tread={ceil(tread*2*fin)/(2*fin)} tstop={ceil(tread*2*fin)/(2*fin) + (halves + 0.5)/(2*fin)}
 
-* Supply and reference, ramped together
+* Sources
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
-iiref iref 0 pwl(0 0 {tramp} 50u)
-
-* Static clocks, high at the running level and low at ground so that each tail is wholly steered
-vckap ckap 0 pwl(0 0 {tramp} {vdd-0.4})
-vckan ckan 0 0
-vckbp ckbp 0 pwl(0 0 {tramp} {vdd-0.2})
-vckbn ckbn 0 0
+vsp sp 0 sin(0 {vin/4} {fin})
+rsp sp inp 50
+vsn sn 0 sin(0 {-vin/4} {fin})
+rsn sn inn 50
+iiref iref 0 50u
 
 * Device under test
-xbias vdd 0 iref rep rep vbn isspra_bias
-xa vdd 0 vbn ckap ckan qap qan isspra_div2a
-xb vdd 0 vbn ckbp ckbn qbp qbn isspra_div2b
+xdut vdd 0 inp inn iref out isspra_top
+cload out 0 50f
 
-* Kick each slave so that it leaves the symmetric point
-.ic v(qap)=0.1 v(qan)=0 v(qbp)=0.1 v(qbn)=0
+* Start with vbn discharged
+* A loop of the wrong sign sits at its balance point forever when started from an operating
+* point, so the supply is ramped from zero and the loop must find its state on its own.
+.ic v(xdut.vbn)=0
+
+* Kick each divider during the ramp
+* A simulated start has no noise to leave the balanced state, so 1 fC pulses on one output of
+* each stage stand in for it.
+ikicka 0 xdut.ck2p pwl(0 0 0.25u 0 0.2501u 10u 0.2502u 0 0.4u 0 0.4001u 10u 0.4002u 0)
+ikickb 0 xdut.q2p pwl(0 0 0.25u 0 0.2501u 10u 0.2502u 0 0.4u 0 0.4001u 10u 0.4002u 0)
 
 .control
-save v(vdd) v(iref) v(xa.top) v(xa.mp) v(xa.mn) v(qap) v(qan) v(xb.mp) v(xb.mn) v(qbp) v(qbn)
-tran 1n $&tread uic
+set num_threads=1
+save v(vdd) v(iref) v(xdut.rep) v(xdut.xdiv2a.top)
+save v(xdut.xdiv2a.mp) v(xdut.xdiv2a.mn) v(xdut.ck2p) v(xdut.ck2n)
+save v(xdut.xdiv2b.mp) v(xdut.xdiv2b.mn) v(xdut.q2p) v(xdut.q2n)
+save v(xdut.xdiv2a.mtail) v(xdut.xdiv2a.stail) v(xdut.xdiv2b.mtail) v(xdut.xdiv2b.stail)
+save @m.xdut.xbias.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+echo "swing: ramping vdd with vbn discharged, transient to $&tstop s"
+tran $&tstep $&tstop 0 $&tstep uic
 
-* Read each latch's outputs and the top of its loads at the end
-let last = length(time) - 1
-let plus = vector(4)
-let minus = vector(4)
-let top = vector(4)
-let plus[0] = v(xa.mp)[last]
-let minus[0] = v(xa.mn)[last]
-let top[0] = v(xa.top)[last]
-let plus[1] = v(qap)[last]
-let minus[1] = v(qan)[last]
-let top[1] = v(xa.top)[last]
-let plus[2] = v(xb.mp)[last]
-let minus[2] = v(xb.mn)[last]
-let top[2] = v(vdd)[last]
-let plus[3] = v(qbp)[last]
-let minus[3] = v(qbn)[last]
-let top[3] = v(vdd)[last]
+* Check that the replica loop has settled
+let replica = v(vdd) - v(xdut.rep)
+let tend = tstop - 0.25/fin
+let tearly = tread - 200n
+meas tran replica_end find replica at=$&tend
+meas tran replica_early find replica at=$&tearly
+let loop_settled = abs(replica_end - replica_early) lt 0.01*replica_end
+if loop_settled = 0
+  echo "swing: replica drop moved from $&replica_early V to $&replica_end V in the last 200 ns, loop not settled"
+end
 
-* Print a latch's swing only when its high side carries under 5% of the tail
+* Saturation voltage of the replica tail, which every latch tail copies at the same density
+let saturation = @m.xdut.xbias.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat = saturation[length(saturation) - 1]
+
+* Read each latch just before every input zero crossing, where it has settled
+* The drops from the top of the loads are summed, which gives I R whatever the off side carries.
+let swings = vector(4)
+let tails = vector(4)
+let passed = vector(4)
 let i = 0
 while i < 4
-  let high = max(plus[i], minus[i])
-  let low = min(plus[i], minus[i])
-  let ceiling = top[i]
-  let swing_mv = (high - low)*1e3
-  if ceiling - high < 0.05*(ceiling - low)
-    echo "swing_mv = $&swing_mv"
-  else
-    echo "latch $&i not decided: outputs $&high V and $&low V under $&ceiling V"
+  if i = 0
+    let dropp = v(xdut.xdiv2a.top) - v(xdut.xdiv2a.mp)
+    let dropn = v(xdut.xdiv2a.top) - v(xdut.xdiv2a.mn)
+    let tail = v(xdut.xdiv2a.mtail)
+    let spacing = 2
+  end
+  if i = 1
+    let dropp = v(xdut.xdiv2a.top) - v(xdut.ck2p)
+    let dropn = v(xdut.xdiv2a.top) - v(xdut.ck2n)
+    let tail = v(xdut.xdiv2a.stail)
+    let spacing = 2
+  end
+  if i = 2
+    let dropp = v(vdd) - v(xdut.xdiv2b.mp)
+    let dropn = v(vdd) - v(xdut.xdiv2b.mn)
+    let tail = v(xdut.xdiv2b.mtail)
+    let spacing = 4
+  end
+  if i = 3
+    let dropp = v(vdd) - v(xdut.q2p)
+    let dropn = v(vdd) - v(xdut.q2n)
+    let tail = v(xdut.xdiv2b.stail)
+    let spacing = 4
+  end
+
+  * Sample the drops and the tail, and count the output flips
+  let total = 0
+  let tail_low = 10
+  let decided = 1
+  let settled = 1
+  let regular = 1
+  let flips = 0
+  let last_flip = -1
+  let side = 0
+  let j = 0
+  while j < halves
+    let t = tread + (j + 0.85)/(2*fin)
+    let tbefore = t - 0.05/fin
+    meas tran dp find dropp at=$&t
+    meas tran dn find dropn at=$&t
+    meas tran dp_before find dropp at=$&tbefore
+    meas tran dn_before find dropn at=$&tbefore
+    meas tran vtail find tail at=$&t
+    let sum = dp + dn
+    let total = total + sum
+    if vtail lt tail_low
+      let tail_low = vtail
+    end
+
+    * A decided latch carries under 5% of its tail on the high side
+    let low_drop = dp
+    let high_drop = dn
+    if dn lt dp
+      let low_drop = dn
+      let high_drop = dp
+    end
+    if low_drop ge 0.05*high_drop
+      let decided = 0
+    end
+    if abs(sum - dp_before - dn_before) ge 0.02*sum
+      let settled = 0
+    end
+
+    * Each latch flips once every spacing samples, never sooner or later
+    let now = 1
+    if dp gt dn
+      let now = -1
+    end
+    if j gt 0
+      if now ne side
+        if last_flip ge 0
+          if j - last_flip ne spacing
+            let regular = 0
+          end
+        end
+        let last_flip = j
+        let flips = flips + 1
+      end
+    end
+    let side = now
+    let j = j + 1
+  end
+  if flips lt floor((halves - 1)/spacing) - 1
+    let regular = 0
+  end
+
+  let swings[i] = 1e3*total/halves
+  let tails[i] = tail_low
+  let passed[i] = decided & settled & regular
+  let swing_now = swings[i]
+  if passed[i] = 0
+    echo "swing: latch $&i not running cleanly: decided $&decided, settled $&settled, $&flips regular flips $&regular, mean drop $&swing_now mV"
   end
   let i = i + 1
 end
 
+* Print every latch only when all four run and the loop has settled
+let every = loop_settled & passed[0] & passed[1] & passed[2] & passed[3]
+if every
+  let i = 0
+  while i < 4
+    let swing_mv = swings[i]
+    let tail_mv = 1e3*tails[i]
+    let headroom_mv = 1e3*(tails[i] - vdsat)
+    echo "swing_mv = $&swing_mv"
+    echo "tail_mv = $&tail_mv"
+    echo "headroom_mv = $&headroom_mv"
+    let i = i + 1
+  end
+  let vdsat_mv = 1e3*vdsat
+  let replica_mv = 1e3*replica_end
+  echo "vdsat_mv = $&vdsat_mv"
+  echo "replica_mv = $&replica_mv"
+end
+
 * Reference drop beside it
-let target_mv = (v(vdd)[last] - v(iref)[last])*1e3
+meas tran target find v(vdd) at=$&tend
+meas tran bottom find v(iref) at=$&tend
+let target_mv = 1e3*(target - bottom)
 echo "target_mv = $&target_mv"
 .endc
 .end

@@ -27,15 +27,15 @@ xr1n4 r1n3 r1n4 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xr1n5 r1n4 an vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xi1p an gp t1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   ; near weak inversion for gm/Id of 16, long enough to keep ro above the load
 xi1n ap gn t1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   ; six unit fingers, 0.34 mA
+xt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06   ; 12 unit fingers, 0.35 mA
 
 * Output stage
-xrh vdd top vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; one unit, drops 0.4 V so the clock high sits 0.2 V under the divider data high
-xr2p top outp vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; one unit, 0.4 V swing at 0.68 mA and a 4 GHz output pole
+xrh vdd top vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; one unit, drops one swing, so the clock high sits half a swing under the div2a data high
+xr2p top outp vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; one unit, 0.4 V swing at 0.7 mA
 xr2n top outn vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xi2p outn ap t2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   ; gain near 2, no wider because its drain sits on the output pole
 xi2n outp an t2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06   ; 12 unit fingers, 0.68 mA
+xt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54   ; 24 unit fingers, 0.7 mA
 
 * Wire loads
 cw_gp gp vss 3f
