@@ -30,12 +30,24 @@ xi1n ap gn t1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd
 xt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06   ; 12 unit fingers, 0.35 mA
 
 * Output stage
-xrh vdd top vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; one unit, drops one swing, so the clock high sits half a swing under the div2a data high
-xr2p top outp vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; one unit, 0.4 V swing at 0.7 mA
+* Each resistor of this stage is one unit beside three in series (0.75 unit), so the stage runs at
+* 4/3 of the 0.7 mA that a one-unit load would take and its output pole, which carries both div2a
+* clock pairs, moves up by a third while the swing and the head drop stay one swing.
+xrh vdd top vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; head, drops one swing, so the clock high sits half a swing under the div2a data high
+xrh1 vdd rh1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xrh2 rh1 rh2 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xrh3 rh2 top vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xr2p top outp vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; load
+xr2p1 top r2p1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xr2p3 r2p2 outp vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xr2n top outn vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xr2n1 top r2n1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xr2n3 r2n2 outn vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xi2p outn ap t2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   ; gain near 2, no wider because its drain sits on the output pole
 xi2n outp an t2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54   ; 24 unit fingers, 0.7 mA
+xt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86   ; 32 unit fingers, 0.93 mA
 
 * Wire loads
 cw_gp gp vss 3f

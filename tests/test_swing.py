@@ -1,26 +1,48 @@
-"""Latch swings of the swing bench on stand-in stages with known levels."""
+"""Latch swings and tail headroom of the swing bench on a running stand-in with known levels."""
 
 import pytest
 
-DECIDED = {
-    "isspra_bias": "bias_resistor.spice",
-    "isspra_div2a": "div2a_decided.spice",
-    "isspra_div2b": "div2b_decided.spice",
-}
+RUNNING = "top_swing.spice"
+SATURATION_MV = 200
 
 
 def test_every_latch_prints_its_swing_in_order(bench):
-    figures = bench("swing", DECIDED, vdd=1.8)
+    figures = bench("swing", RUNNING, vdd=1.8)
     assert figures["swing_mv"] == pytest.approx([400, 400, 350, 450], abs=0.5)
-    assert figures["target_mv"] == pytest.approx([400], abs=0.5)
+    assert figures["replica_mv"] == pytest.approx([400], abs=0.5)
+    assert figures["vdsat_mv"] == pytest.approx([SATURATION_MV], abs=0.5)
+
+
+def test_lower_tail_of_each_latch_in_both_orders(bench):
+    figures = bench("swing", RUNNING, vdd=1.8)
+    assert figures["tail_mv"] == pytest.approx([330, 360, 500, 470], abs=0.5)
+    assert figures["headroom_mv"] == pytest.approx([130, 160, 300, 270], abs=0.5)
 
 
 def test_swings_follow_a_low_supply(bench):
-    figures = bench("swing", DECIDED, vdd=1.62)
+    figures = bench("swing", RUNNING, vdd=1.62)
     assert figures["swing_mv"] == pytest.approx([400, 400, 350, 450], abs=0.5)
 
 
-@pytest.mark.parametrize("slave", ["div2b_slave_split.spice", "div2b_symmetric.spice"])
-def test_undecided_latch_prints_no_swing(bench, slave):
-    figures = bench("swing", {**DECIDED, "isspra_div2b": slave}, vdd=1.8)
-    assert figures["swing_mv"] == pytest.approx([400, 400, 350], abs=0.5)
+def test_unequal_drops_are_summed(bench):
+    figures = bench("swing", RUNNING, vdd=1.8, bs_on=0.44, bs_off=0.01)
+    assert figures["swing_mv"] == pytest.approx([400, 400, 350, 450], abs=0.5)
+
+
+@pytest.mark.parametrize("case", [
+    {"bs_on": 0.41, "bs_off": 0.04},
+    {"bs_on": 0.225, "bs_off": 0.225},
+    {"bm_period": 1000},
+    {"as_period": 1},
+    {"replica_end": 0.44},
+], ids=["slave-split", "symmetric", "stopped", "racing", "loop-drifting"])
+def test_faulty_run_prints_no_swing(bench, case):
+    figures = bench("swing", RUNNING, vdd=1.8, **case)
+    assert "swing_mv" not in figures
+    assert "headroom_mv" not in figures
+
+
+def test_circuit_without_latches_prints_no_swing(bench):
+    figures = bench("swing", "top_stopped.spice", vdd=1.8)
+    assert "swing_mv" not in figures
+    assert "target_mv" in figures

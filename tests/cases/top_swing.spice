@@ -1,0 +1,54 @@
+* Running stand-in: four latches toggling with set drops under their loads, and set tail voltages
+.param am_on=0.4 am_off=0 as_on=0.4 as_off=0 bm_on=0.35 bm_off=0 bs_on=0.45 bs_off=0
+.param a_period=2 as_period=2 b_period=4 bm_period=4
+.param am_tail_track=0.33 am_tail_hold=0.38 as_tail_track=0.40 as_tail_hold=0.36
+.param bm_tail_track=0.52 bm_tail_hold=0.50 bs_tail_track=0.47 bs_tail_hold=0.49
+.param replica_start=0.4 replica_end=0.4
+
+.subckt isspra_top vdd vss inp inn iref out
+xdiv2a vdd vss ck2p ck2n standin_div2a
+xdiv2b vdd vss q2p q2n standin_div2b
+xbias vdd vss vbn standin_bias
+
+* Replica drop, which may drift in the last 200 ns
+vrep vdd rep pwl(0 {replica_start} 0.8u {replica_start} 1.03u {replica_end})
+
+* Pin terminations
+rterminp inp vss 1k
+rterminn inn vss 1k
+rtermiref iref vss 1k
+rtermout out vss 1k
+.ends isspra_top
+
+* First stage under a 0.2 V head, outputs flipping a fifth of a half period after an input zero crossing
+.subckt standin_div2a vdd vss outp outn
+vhead vdd top 0.2
+vmp top mp pulse({am_off} {am_on} {0.1/fin} {0.05/fin} {0.05/fin} {a_period/(2*fin) - 0.05/fin} {a_period/fin})
+vmn top mn pulse({am_on} {am_off} {0.1/fin} {0.05/fin} {0.05/fin} {a_period/(2*fin) - 0.05/fin} {a_period/fin})
+vsp top outp pulse({as_off} {as_on} {0.6/fin} {0.05/fin} {0.05/fin} {as_period/(2*fin) - 0.05/fin} {as_period/fin})
+vsn top outn pulse({as_on} {as_off} {0.6/fin} {0.05/fin} {0.05/fin} {as_period/(2*fin) - 0.05/fin} {as_period/fin})
+vmtail mtail vss pulse({am_tail_track} {am_tail_hold} 0 1p 1p {0.5/fin} {1/fin})
+vstail stail vss pulse({as_tail_track} {as_tail_hold} 0 1p 1p {0.5/fin} {1/fin})
+.ends standin_div2a
+
+* Second stage under vdd, flipping every two input periods
+.subckt standin_div2b vdd vss outp outn
+vmp vdd mp pulse({bm_off} {bm_on} {0.1/fin} {0.05/fin} {0.05/fin} {bm_period/(2*fin) - 0.05/fin} {bm_period/fin})
+vmn vdd mn pulse({bm_on} {bm_off} {0.1/fin} {0.05/fin} {0.05/fin} {bm_period/(2*fin) - 0.05/fin} {bm_period/fin})
+vsp vdd outp pulse({bs_off} {bs_on} {1.1/fin} {0.05/fin} {0.05/fin} {b_period/(2*fin) - 0.05/fin} {b_period/fin})
+vsn vdd outn pulse({bs_on} {bs_off} {1.1/fin} {0.05/fin} {0.05/fin} {b_period/(2*fin) - 0.05/fin} {b_period/fin})
+vmtail mtail vss pulse({bm_tail_track} {bm_tail_hold} 0 1p 1p {0.5/fin} {1/fin})
+vstail stail vss pulse({bs_tail_track} {bs_tail_hold} 0 1p 1p {0.5/fin} {1/fin})
+.ends standin_div2b
+
+* Replica tail of a square-law device with a 0.2 V saturation voltage at vbn = 0.7 V
+.subckt standin_bias vdd vss vbn
+vvbn vbn vss 0.7
+rtail vdd tail 10k
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8
+.ends standin_bias
+
+.subckt sky130_fd_pr__nfet_01v8 d g s b
+msky130_fd_pr__nfet_01v8 d g s b standin_nmos w=10u l=1u
+.model standin_nmos nmos level=1 vto=0.5 kp=200u
+.ends sky130_fd_pr__nfet_01v8
