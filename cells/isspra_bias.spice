@@ -71,7 +71,7 @@ xload vbn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.6
 
 * Compensation
 xrnull first null vss sky130_fd_pr__res_high_po w=0.35 l=10   ; 11 kOhm, above 1.5/gm2 of ss_hot
-xcmiller null vbn sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF for 65 degrees with a replica gain of 2 to 4
+xcmiller null vbn sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, crossover 6 to 24 MHz over the corners with a replica gain of 2 to 4
 xcdecap vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF holds vbn against the tail kicks
 
 * Wire loads

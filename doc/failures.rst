@@ -31,7 +31,7 @@ Buffer output pole at 3.6 GHz at ss_hot
    With one-unit loads at 0.7 mA, the second buffer stage, which drives 40 um of div2a clock gates on each output, had its pole at 4.4 GHz at tt and 3.6 GHz at ss_hot (AC at the operating point of the whole circuit, second-stage gain down 3 dB). Its loads and its head are now 0.75 unit (one unit beside three in series) at 0.93 mA, which keeps the swing and the head drop and puts the pole at 5.7 GHz at tt and 4.6 GHz at ss_hot.
 
 Self-oscillation under the speed budget
-   At 22 uA/um the latch time constant is set mostly by the swing and the capacitance per micrometre of device, not by the current, so lower density costs speed at any current. div2a free-runs at 3.1 GHz referred to the input at tt and 2.6 GHz at ss_hot on the schematic (divide bench with no input), and at 2.3 GHz at ss_hot with the extracted div2a of the same sizes (a development run with the drawn cell's netlist in place), against 4.3 and 2.4 GHz in the speed budget. A 12 um cross-coupled pair free-runs at 4.8 GHz at tt in a development run but needs 0.28 V of overdrive at ss_hot, so it was not taken. This is not mended. Division with a clock does not rest on it: the divide bench divides up to 5.5 GHz at tt and 4.0 GHz at ss_hot at 200 mVpp on the schematic, and the sensitivity at 2.0 GHz is 14 mVpp at worst over the corners and four mismatch samples, all on the schematic.
+   At 22 uA/um the latch time constant is set mostly by the swing and the capacitance per micrometre of device, not by the current, so lower density costs speed at any current. div2a free-runs at 3.1 GHz referred to the input at tt and 2.6 GHz at ss_hot on the schematic (divide bench with no input), and at 2.3 GHz at ss_hot with the extracted div2a of the same sizes (a development run with the drawn cell's netlist in place), against 4.3 and 2.4 GHz in the speed budget. A 12 um cross-coupled pair free-runs at 4.8 GHz at tt in a development run but needs 0.28 V of overdrive at ss_hot, so it was not taken. This is not mended. Division with a clock does not rest on it: the divide bench divides up to 5.5 GHz at tt and 4.0 GHz at ss_hot at 200 mVpp on the schematic, and the sensitivity at 2.0 GHz is 18 mVpp at worst over the corners and four mismatch samples, all on the schematic.
 
 Replica bias
 ------------
