@@ -24,6 +24,11 @@ def test_swings_follow_a_low_supply(bench):
     assert figures["swing_mv"] == pytest.approx([400, 400, 350, 450], abs=0.5)
 
 
+def test_second_stage_read_at_its_own_clock_edges(bench):
+    figures = bench("swing", RUNNING, vdd=1.8, b_edge=0.35)
+    assert figures["swing_mv"] == pytest.approx([400, 400, 350, 450], abs=0.5)
+
+
 def test_unequal_drops_are_summed(bench):
     figures = bench("swing", RUNNING, vdd=1.8, bs_on=0.44, bs_off=0.01)
     assert figures["swing_mv"] == pytest.approx([400, 400, 350, 450], abs=0.5)

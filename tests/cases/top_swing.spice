@@ -1,6 +1,6 @@
 * Running stand-in: four latches toggling with set drops under their loads, and set tail voltages
 .param am_on=0.4 am_off=0 as_on=0.4 as_off=0 bm_on=0.35 bm_off=0 bs_on=0.45 bs_off=0
-.param a_period=2 as_period=2 b_period=4 bm_period=4
+.param a_period=2 as_period=2 b_period=4 bm_period=4 b_edge=0.05
 .param am_tail_track=0.33 am_tail_hold=0.38 as_tail_track=0.40 as_tail_hold=0.36
 .param bm_tail_track=0.52 bm_tail_hold=0.50 bs_tail_track=0.47 bs_tail_hold=0.49
 .param replica_start=0.4 replica_end=0.4
@@ -31,21 +31,21 @@ vmtail mtail vss pulse({am_tail_track} {am_tail_hold} 0 1p 1p {0.5/fin} {1/fin})
 vstail stail vss pulse({as_tail_track} {as_tail_hold} 0 1p 1p {0.5/fin} {1/fin})
 .ends standin_div2a
 
-* Second stage under vdd, flipping every two input periods
+* Second stage under vdd, flipping every two input periods just after the first stage's slave
 .subckt standin_div2b vdd vss outp outn
-vmp vdd mp pulse({bm_off} {bm_on} {0.1/fin} {0.05/fin} {0.05/fin} {bm_period/(2*fin) - 0.05/fin} {bm_period/fin})
-vmn vdd mn pulse({bm_on} {bm_off} {0.1/fin} {0.05/fin} {0.05/fin} {bm_period/(2*fin) - 0.05/fin} {bm_period/fin})
-vsp vdd outp pulse({bs_off} {bs_on} {1.1/fin} {0.05/fin} {0.05/fin} {b_period/(2*fin) - 0.05/fin} {b_period/fin})
-vsn vdd outn pulse({bs_on} {bs_off} {1.1/fin} {0.05/fin} {0.05/fin} {b_period/(2*fin) - 0.05/fin} {b_period/fin})
-vmtail mtail vss pulse({bm_tail_track} {bm_tail_hold} 0 1p 1p {0.5/fin} {1/fin})
-vstail stail vss pulse({bs_tail_track} {bs_tail_hold} 0 1p 1p {0.5/fin} {1/fin})
+vmp vdd mp pulse({bm_off} {bm_on} {0.65/fin} {b_edge/fin} {b_edge/fin} {bm_period/(2*fin) - b_edge/fin} {bm_period/fin})
+vmn vdd mn pulse({bm_on} {bm_off} {0.65/fin} {b_edge/fin} {b_edge/fin} {bm_period/(2*fin) - b_edge/fin} {bm_period/fin})
+vsp vdd outp pulse({bs_off} {bs_on} {1.65/fin} {b_edge/fin} {b_edge/fin} {b_period/(2*fin) - b_edge/fin} {b_period/fin})
+vsn vdd outn pulse({bs_on} {bs_off} {1.65/fin} {b_edge/fin} {b_edge/fin} {b_period/(2*fin) - b_edge/fin} {b_period/fin})
+vmtail mtail vss pulse({bm_tail_track} {bm_tail_hold} {0.6/fin} 1p 1p {1/fin} {2/fin})
+vstail stail vss pulse({bs_tail_track} {bs_tail_hold} {0.6/fin} 1p 1p {1/fin} {2/fin})
 .ends standin_div2b
 
 * Replica tail of a square-law device with a 0.2 V saturation voltage at vbn = 0.7 V
 .subckt standin_bias vdd vss vbn
 vvbn vbn vss 0.7
 rtail vdd tail 10k
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8
+xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8
 .ends standin_bias
 
 .subckt sky130_fd_pr__nfet_01v8 d g s b
