@@ -19,16 +19,19 @@ First buffer stage short of gain
    With 2 or 3 unit loads the first stage could not reach the needed gain, which goes roughly as gm/Id times half the swing. Its loads were raised to 5 units (0.9 V swing) with a wider LVT pair at l = 0.25 um.
 
 Latch stacks too dense for ss_hot
-   The first cut's clock and sense pairs carried 47 to 78 uA/um, where an LVT device needs about 1.0 V of gate-source voltage at ss_hot. The latch tails kept only 0.18 to 0.24 V at the ss corners and ran in triode. Every device of each latch stack now carries 22 uA/um with the whole tail, a gate overdrive of 0.24 V at ss_hot (DC sweep of one nfet_01v8_lvt with its source at 0.35 V, BSIM threshold). A div2a latch runs at 0.35 mA on two-unit loads and a div2b latch at 0.175 mA on four. In development runs of the swing bench every tail now sits 114 mV or more above the saturation voltage of the replica tail at ss_hot and 171 mV or more at ss_cold.
+   The first cut's clock and sense pairs carried 47 to 78 uA/um, where an LVT device needs about 1.0 V of gate-source voltage at ss_hot. The latch tails kept only 0.18 to 0.24 V at the ss corners and ran in triode. Every device of each latch stack now carries 22 uA/um with the whole tail, a gate overdrive of 0.24 V at ss_hot (DC sweep of one nfet_01v8_lvt with its source at 0.35 V, BSIM threshold). A div2a latch runs at 0.35 mA on two-unit loads and a div2b latch at 0.175 mA on four. In development runs of the swing bench every tail now sits 108 mV or more above the saturation voltage of the replica tail at ss_hot and 167 mV or more at ss_cold, with the schematic or the extracted div2a.
 
 div2b latches above the replica ratio
    div2b's clock high is div2a's data high, half a swing above the clock high that the replica copies, so its tails sat half a swing higher and the output conductance of the l = 0.5 um tails added current. Its swings read 409 and 491 mV against replica drops of 397 and 464 mV at tt and ss_hot (development runs of the swing bench). Two units between each div2b clock pair and its tail now drop half a swing, so the tail sits where a div2a tail does. The mean tail currents of div2b then lie within 0.85% of the replica ratio at every corner, and those of div2a within 0.6% (tail currents probed in development runs of the swing bench).
 
 Swings 2% high over the corners
-   With Rref at 14 units the swings spanned 340 mV at ff_cold to 475 mV at ss_hot, past the 330 to 470 mV that the design aims at. Rref is now 13.75 units, thirteen in series and a fourteenth shunted by three more, all of the one unit, so the swing still tracks the loads over every corner. The swings span 333 to 467 mV in development runs of the swing bench.
+   With Rref at 14 units the swings spanned 340 mV at ff_cold to 475 mV at ss_hot, past the 330 to 470 mV that the design aims at. Rref is now 13.75 units, thirteen in series and a fourteenth shunted by three more, all of the one unit, so the swing still tracks the loads over every corner. In development runs of the swing bench the schematic swings span 331 to 469 mV, and 336 to 471 mV with the extracted div2a in place.
 
 Buffer output pole at 3.6 GHz at ss_hot
    With one-unit loads at 0.7 mA, the second buffer stage, which drives 40 um of div2a clock gates on each output, had its pole at 4.4 GHz at tt and 3.6 GHz at ss_hot (AC at the operating point of the whole circuit, second-stage gain down 3 dB). Its loads and its head are now 0.75 unit (one unit beside three in series) at 0.93 mA, which keeps the swing and the head drop and puts the pole at 5.7 GHz at tt and 4.6 GHz at ss_hot.
+
+Tails written as one wide device
+   The kit scales each corner's threshold shift by the instance width and area, so a tail written as w = 48 um with nf = 12 and a drawn 4 um finger do not carry the same current at the corners. With the extracted div2a in place its swings read 2.6% above the replica drop at ff_cold, against 0.3% for the schematic (development runs of the swing bench). The replica, div2b and buffer tails are now written as separate unit fingers, as the drawn div2a has them, which brought the extracted div2a to 1.2% at ff_cold. The schematic div2a keeps nf, so on the schematic it now reads 1.1% under the replica at ff_cold (331 mV).
 
 Self-oscillation under the speed budget
    At 22 uA/um the latch time constant is set mostly by the swing and the capacitance per micrometre of device, not by the current, so lower density costs speed at any current. div2a free-runs at 3.1 GHz referred to the input at tt and 2.6 GHz at ss_hot on the schematic (divide bench with no input), and at 2.3 GHz at ss_hot with the extracted div2a of the same sizes (a development run with the drawn cell's netlist in place), against 4.3 and 2.4 GHz in the speed budget. A 12 um cross-coupled pair free-runs at 4.8 GHz at tt in a development run but needs 0.28 V of overdrive at ss_hot, so it was not taken. This is not mended. Division with a clock does not rest on it: the divide bench divides up to 5.5 GHz at tt and 4.0 GHz at ss_hot at 200 mVpp on the schematic, and the sensitivity at 2.0 GHz is 18 mVpp at worst over the corners and four mismatch samples, all on the schematic.
@@ -115,10 +118,13 @@ Decks failed when run by hand at tt
    Run by plain ngspice outside sign-off, every tt deck stopped at the model check with "Pclm is not positive" for one nfet_01v8_lvt bin (div2b's 1.7 um fingers), while the ss decks ran. The PDK's own start-up settings turn that check off. A deck run by hand needs a .spiceinit beside it holding ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``, which is what the CPU-time runs of the README used.
 
 Swing read from static clocks
-   The swing bench clocked the latches from fixed levels that the running circuit never has, and read the swing as high minus low output, which reads low by the off device's current. It now runs the whole circuit at 0.5 GHz after a supply ramp with vbn discharged, and reads each latch's drops from the top of its loads, summed, just before every input zero crossing. At the ss corners the sampled div2a swing reads up to 2.7% above the replica drop while the mean tail current lies within 0.6% of the replica ratio. The tail node still follows the slowly rising clock high at that instant, and its capacitance adds its charging current to the loads.
+   The swing bench clocked the latches from fixed levels that the running circuit never has, and read the swing as high minus low output, which reads low by the off device's current. It now runs the whole circuit at 0.5 GHz after a supply ramp with vbn discharged, and reads each latch's drops from the top of its loads, summed, where the latch has settled.
 
 div2b read as unsettled
-   A first settling check compared each sample with one 0.1 input period earlier, which still fell in div2b's 10% overshoot after a flip at tt. The check now looks 0.05 input period back.
+   A first settling check compared each sample with one 0.1 input period earlier, which still fell in div2b's 10% overshoot after a flip at tt. The check now looks 0.05 input period back. With the extracted div2a at ss_hot, div2b was still flagged, because it was read 0.55 ns after div2a's slave had clocked it and its outputs still carried 5 to 10% of their change. Each latch is now read only at the end of a half period of its own clock, which for div2b is every other input half period.
+
+Swing read on a rising clock
+   At 200 mVpp the buffer's clock is still rising where each latch is read, the tail node follows it, and the node's charging current adds up to 2.7% to the load drops at the ss corners. The bench now drives at 1 Vpp, where the clock is flat by then.
 
 A deck run by hand at the wrong supply
    A loop deck run by hand with the corner's settings put ahead of it ran every corner at 1.8 V, because the deck's own default of vdd came later and won. Hand copies of a deck must drop its default of vdd.
