@@ -1,13 +1,15 @@
 # Isspra build and sign-off
 
 CONFIG := signoff/isspra.toml
+CROSSINGS := crossings/isspra_crossings.toml
+CROSSING_CORNERS := ff_hot_low,ss_hot_rclow,ss_cold_rclow,ff_cold_rchigh,ff_hot_rchigh
 LAYOUT_CONFIG := signoff/isspra_div2a.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS ?= $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff pending clean layout layout-png
+.PHONY: sim test unit signoff pending clean layout layout-png crossings
 
 # Divide bench at typical, 2.0 GHz and 200 mVpp
 sim:
@@ -35,6 +37,12 @@ layout:
 # Picture of the drawn div2a for the documents
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/isspra_div2a_png.py
+
+# Each block's shortest bench at the crossings, outside CI (results in doc/crossings.rst)
+crossings: layout
+	signoff sim $(CROSSINGS) loop stage divide --corner $(CROSSING_CORNERS) --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/clock -j $(JOBS)
+	signoff sim $(CROSSINGS) swing startup idle --corner $(CROSSING_CORNERS) --out build/crossings/bias -j $(JOBS)
+	signoff sim $(CROSSINGS) duty --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings/converter -j $(JOBS)
 
 pending:
 	@echo "Open items (signoff/pending):"
