@@ -10,7 +10,8 @@ Supply jitter bench
 .param tsettle=200n step_fraction=0.01
 
 * Run length
-* The fit spans at least one tone period and at least 400 ns. vbn's tone is read by projection, which
+* The fit spans at least one tone period and at least 400 ns, and its edges sample a whole number
+* of tone periods evenly, so that the tone's sine and cosine are orthogonal over them. vbn's tone is read by projection, which
 * needs a whole number of tone periods, as at 1 and 10 MHz.
 .param window={max(1/ftone, 400n)}
 .csparam fin={fin} ftone={ftone} vth={vdd/2} tsettle={tsettle} window={window}
@@ -59,7 +60,7 @@ let reference = v(outref) - vth
 let divider = v(xdut.q2p) - v(xdut.q2n)
 
 let period = 4/fin
-let count = floor(window/period) - 1
+let count = floor(window/period + 0.5)
 let omega = 2*pi*ftone
 let tend = tsettle + window
 let valid = 1
@@ -164,8 +165,9 @@ foreach signal prescaler reference divider
     * Refuse a signal that still drifts
     * The converter's gates settle with a time constant of up to 28 ns, so 200 ns leaves well under
     * 1 ps of drift. More means that the run started too early.
-    if abs(drift_$signal) gt 1
-      echo "$signal drifts by $&drift_$signal ps over the window, not settled"
+    let drift_now = drift_$signal
+    if abs(drift_now) gt 1
+      echo "$signal drifts by $&drift_now ps over the window, not settled"
       let valid = 0
     end
   end
