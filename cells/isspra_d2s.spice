@@ -10,7 +10,7 @@ xcap_n gn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * div2b's outputs cross at vdd - I R / 2, where the pfet pair would carry nothing, so both gates sit at
 * the bias node instead. Equal resistors keep the gate difference at zero mean.
 * The resistors are low so that the gates follow the bias node up to about 40 MHz. div2b's common mode
-* rides on vdd, and above the corner it reached the gates and raised the jitter at a 10 MHz supply tone.
+* rides on vdd, and above the corner it reaches the gates and adds to the jitter under a supply tone.
 xbias_p gp bias vss sky130_fd_pr__res_high_po w=0.35 l=12.5   ; about 13 kOhm, near 4 ns with the coupling cap and gates
 xbias_n gn bias vss sky130_fd_pr__res_high_po w=0.35 l=12.5
 
@@ -26,12 +26,12 @@ xtail_n nsrc bias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 a
 xtail_p psrc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74   ; drops 0.17 V at tt
 
 * Output inverters
-* The squaring inverter leans to its nfet, which speeds the path to out's rising edge and lowers its
-* supply sensitivity.
-xinv_n sq an vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16   ; LVT nfets cut the delay's supply sensitivity by a tenth
-xinv_p sq an vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The squaring nfet is widened for a faster path to out's rising edge, whose timing the supply moves
+* most. A lower trip point than this pushes the duty cycle past 55% at 1.6 GHz in.
+xinv_n sq an vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=4.83 ps=4.83   ; LVT nfets cut the delay's supply sensitivity by a tenth
+xinv_p sq an vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xdriver_n out sq vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16   ; 10 to 90% in 66 ps up and 56 ps down into 50 fF at tt
-xdriver_p out sq vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32   ; duty 49.3 to 51.7% over the corners with mismatch
+xdriver_p out sq vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32   ; duty 51.6 to 54.0% over the corners with mismatch
 
 * Keeper on sq
 xkeeper_n sq out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; under a tenth of the squaring inverter
