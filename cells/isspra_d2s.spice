@@ -16,7 +16,7 @@ xbias_n gn bias vss sky130_fd_pr__res_high_po w=0.35 l=12.5
 
 * Self-biased complementary amplifier
 * The output node keeps the name an, where the noise bench reads the converter.
-xpair_np bias gp nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16   ; the converter draws 0.4 mA at 2.0 GHz in, tt
+xpair_np bias gp nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16   ; the converter draws 0.43 mA at 2.0 GHz in, tt
 xpair_nn an gn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 xpair_pp bias gp psrc vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16   ; shortest LVT pfet
 * The output-side pfet is 10% wider than its partner, about 6 mV of built-in offset, so that an idle

@@ -105,6 +105,37 @@ Operating point of the converter alone on its unstable state
 Supply-induced jitter above a third of the CMOS reference
    The specification's ratio of 0.33 is not met. The supply_jitter bench (0.5 GHz in, 20 mVpp tone) reads ratios of 0.35 to 0.40 at 1 MHz and 0.49 to 1.12 at 10 MHz over the four corners. Three attempts at tt and 10 MHz, each a supply_jitter run on the schematic, are recorded here. The first Bazes converter, with a 2-stage inverter chain, read 0.74 (3.9 ps against 5.3 ps). Larger inverters, doubled amplifier tails, a halved amplifier and a 3-stage chain read 0.81, 0.75, 0.94 and 1.02. LVT nfets in the inverters with a weaker keeper read 0.71, and with an amplifier 1.5 times larger and larger inverters, the design that was kept, 0.70 (0.35 at 1 MHz). At 1 MHz, where vbn moves only 2 to 8 mVpp, and at 10 MHz with the bias block on a clean supply (tt and ff_cold), the present converter reads 0.32 to 0.40, so that is its own share. A static probe at 1.75 and 1.85 V gives 0.18 ps/mV for the converter, about 0.1% of its delay per mV, so its share of the budget (about 1 ps at tt) would take a converter delay near 100 ps. The rest at 10 MHz comes from vbn's ripple, which moves div2b's crossing (0.9 to 1.8 ps) and modulates the swing that reaches the converter. vbn's ripple is 14.5 to 16.5 mVpp at 10 MHz and 2.2 to 7.7 mVpp at 1 MHz.
 
+Converter jitter at 10 MHz after the bias loop was mended
+   With the bias loop's output stage referred to ground, vbn's tone fell under 0.5 mVpp and the CML path's share (cml_tone_ps) to 0.11 and 0.17 ps at tt. The supply_jitter bench at tt still read 0.310 at 1 MHz (1.67 ps against 5.40 ps) and 0.408 at 10 MHz (2.20 ps against 5.41 ps), so the converter carried nearly all of it. The figures of this entry and the next come from supply_jitter and duty runs on the schematic with div2a extracted, at tt and 10 MHz unless another corner or tone is named. The rest come from the converter alone on a stand-in input, 400 mV differential at 125 MHz with 80 ps edges through 2 kOhm, whose common mode sits 0.2 V under vdd, into 50 fF at tt.
+
+   With the built-in offset removed (the output-side pfet as wide as its partner), the bench read 0.416 (2.23 ps). The offset does not turn div2b's common mode into a differential error, so it was kept.
+
+   The converter alone showed where the tone enters. Out's rising edge moved 1.81 ps at 10 MHz, 1.46 ps with the input's common mode held still, and 1.55 ps at 1 MHz. With the amplifier's pfets on a clean supply it moved 0.74 ps, and with the driver's pfet on a clean supply 1.25 ps. In the whole circuit the converter on a clean supply of its own read 0.104 (0.55 ps), and the converter alone on the tone 0.257 (1.36 ps). The amplifier carries most of the share. div2b's common mode, which rides on vdd, reaches both gates above the gate-bias corner near 6 MHz and adds about a fifth at 10 MHz.
+
+   The gate bias resistors were cut from 100 to 25 kOhm, which puts that corner near 23 MHz, and the squaring nfet was doubled to 3 um for a faster path to out's rising edge. The bench read 0.370 (1.93 ps), and 0.297 at 1 MHz. With 13 kOhm and the squaring pfet cut to 3 um it read 0.346 (1.85 ps). That inverter's lower trip point raised the duty cycle by about 4 points, to 54.2 to 56.1% over the four corners with mismatch, past the specification's 55% at tt, ss_hot and ff_cold. The squaring inverter went back to a 4.5 um pfet with a 2.25 um nfet, which reads 0.363 (1.90 ps) with the duty cycle at 51.6 to 54.0%.
+
+   Two other changes were tried and dropped. A pfet_01v8_lvt driver pfet at l = 0.35 um and the same width moved out's rising edge 1.80 ps on the converter alone, for 20 ps more delay. MIM caps from an to a gate, to balance the amplifier's kickback into div2b, made the jitter worse. About 8 fF to gp read 0.442, and about 4.5 fF to gn, on the 13 kOhm converter with 3 um squaring devices, 0.377.
+
+Supply-induced jitter still above a third of the CMOS reference
+   The converter kept has 13 kOhm gate resistors and a squaring inverter of a 2.25 um nfet and a 4.5 um pfet. It meets the specification's 0.33 at tt and ff_cold at 1 MHz and, just, at ss_cold at 10 MHz. It misses it at ss_hot at both tones and at tt and ff_cold at 10 MHz. The table gives the supply_jitter bench at every corner and tone (schematic, div2a extracted). At ss_cold and 1 MHz the bench gives no value, because the reference divider drifts by more than 1 ps over the window, and the line that reports the drift stops ngspice on an unset variable.
+
+   ======== ========= ============ ============= =====
+   Corner   Tone      Out's tone   Reference     Ratio
+   ======== ========= ============ ============= =====
+   tt       1 MHz     1.53 ps      5.03 ps       0.305
+   tt       10 MHz    1.90 ps      5.24 ps       0.363
+   ss_hot   1 MHz     3.72 ps      9.70 ps       0.383
+   ss_hot   10 MHz    3.95 ps      9.67 ps       0.408
+   ss_cold  1 MHz     no value     no value      none
+   ss_cold  10 MHz    6.29 ps      19.09 ps      0.330
+   ff_cold  1 MHz     0.78 ps      2.55 ps       0.304
+   ff_cold  10 MHz    0.98 ps      2.65 ps       0.371
+   ======== ========= ============ ============= =====
+
+   The reference's fitted tone is not steady at ss_cold. At 10 MHz it read 15.62 ps in a run of the converter with 3 um squaring devices and 19.09 ps in a run of the converter kept, while the prescaler's tone read 6.15 and 6.29 ps, so the ratio there (0.393 and 0.330) carries about 20% of numerical error.
+
+   The converter kept still divides at 0.5 and 2.0 GHz at ss_cold and ff_cold (divide bench, 100 of 100 cycles), starts up at ss_hot in 193 ns (startup bench), and holds the duty cycle at 53.5 to 54.0% at tt, 53.3 to 53.8% at ss_hot, 51.6 to 52.1% at ss_cold and 53.0 to 53.6% at ff_cold over six mismatch samples (duty bench). With no input, the converter alone in three mismatch samples rests with sq at 0.06 to 0.13 V and out at the rail at tt and ff_cold, and draws 0.59 to 0.61 mA and 1.17 to 1.20 mA. On the stand-in input at 500 MHz (2.0 GHz in) it draws 0.43 mA at tt, against 0.39 mA before.
+
 Benches
 -------
 
