@@ -117,7 +117,7 @@ Converter jitter at 10 MHz after the bias loop was mended
    Two other changes were tried and dropped. A pfet_01v8_lvt driver pfet at l = 0.35 um and the same width moved out's rising edge 1.80 ps on the converter alone, for 20 ps more delay. MIM caps from an to a gate, to balance the amplifier's kickback into div2b, made the jitter worse. About 8 fF to gp read 0.442, and about 4.5 fF to gn, on the 13 kOhm converter with 3 um squaring devices, 0.377.
 
 Supply-induced jitter still above a third of the CMOS reference
-   The converter kept has 13 kOhm gate resistors and a squaring inverter of a 2.25 um nfet and a 4.5 um pfet. It meets the specification's 0.33 at tt and ff_cold at 1 MHz and, just, at ss_cold at 10 MHz. It misses it at ss_hot at both tones and at tt and ff_cold at 10 MHz. The table gives the supply_jitter bench at every corner and tone (schematic, div2a extracted). At ss_cold and 1 MHz the bench gives no value, because the reference divider drifts by more than 1 ps over the window, and the line that reports the drift stops ngspice on an unset variable.
+   The converter kept has 13 kOhm gate resistors and a squaring inverter of a 2.25 um nfet and a 4.5 um pfet. It meets the specification's 0.33 at tt and ff_cold at 1 MHz and, just, at ss_cold at 10 MHz. It misses it at ss_hot at both tones and at tt and ff_cold at 10 MHz. The table gives the supply_jitter bench at every corner and tone (schematic, div2a extracted). At ss_cold and 1 MHz the bench gives no value, because the reference divider drifts by more than 1 ps over the window, and the line that reports the drift stops ngspice on an unset variable. A copy of the bench that only reports that drift, run once outside sign-off on the converter kept, read a reference drift of 1.25 ps, a prescaler drift of 0.16 ps and a ratio of 0.324 (6.08 ps against 18.77 ps). That figure is not from the bench itself.
 
    ======== ========= ============ ============= =====
    Corner   Tone      Out's tone   Reference     Ratio
