@@ -77,3 +77,68 @@ The architecture was reviewed before any circuit was drawn, by reading and arith
      - moderate
      - The duty bench waits 150 ns, five and a half of the converter's measured time constants at 1.6 GHz, and prints duty_pct only when two successive 16-period averages agree within 0.2 points. The trip point lies within 45 mV of vdd/2 at every corner.
      - duty at every corner with 6 samples: drift under 0.02 points in every run. With a 10 ns wait on a stand-in driver at ss_cold the averages differ by 1.8 points and no figure is printed (a development run outside CI).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once it met every binding row on the schematic. The review read every cell and bench and the sign-off values, and made runs of its own on the landed cells: a 20 mVpp, 10 MHz tone on vdd at 1 GHz in (tt), the chain's delays node by node, and the divide bench up to 8.5 GHz at tt and ss_hot. A later review of the amended architecture added rows 19 to 23. Results below are from the sign-off run of ``signoff/isspra.toml`` described in the README, with div2a extracted and the other blocks as schematics, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench, row or run, and its result
+   * - 14
+     - Under a 20 mVpp, 10 MHz supply tone at 1 GHz in, out moved 38 ps pp, three times a divide-by-4 of the PDK's flip-flops under the same tone (12.7 ps pp). 36 ps of it was d2s, whose single-ended amplifiers tripped at vdd/2 while div2b's common mode follows vdd, and whose squaring inverters fought a keeper of nearly their strength.
+     - serious
+     - d2s is one self-biased complementary amplifier that compares inp with inn, followed by two inverters and a keeper of a tenth of the inverter it loads. The supply_jitter bench compares the prescaler with the CMOS divider in one deck. The ratio of 0.33 is not met: the converter's own delay (181 to 202 ps at tt, against a 150 ps budget) moves about 0.18 ps/mV.
+     - supply_jitter at every corner, 1 and 10 MHz: see the README. The row is on the pending list with its attempts.
+   * - 15
+     - The clock and sense pairs ran at 47 to 78 uA/um, the tails kept 0.18 to 0.24 V at the ss corners in triode, the latch currents spread from -11% to +5% of the replica ratio and the ss_hot swings reached 485 mV.
+     - serious
+     - Every device of each latch stack carries 22 uA/um with the whole tail (0.24 V overdrive at ss_hot). div2a latches run at 0.35 mA on two-unit loads and div2b latches at 0.175 mA on four, with two units between div2b's clock pair and tail so that its tail sits where div2a's does.
+     - swing at every corner prints each tail's headroom above the replica tail's saturation voltage: at least 108 mV at ss_hot with div2a extracted. sensitivity at every corner with 4 samples: see the README.
+   * - 16
+     - The swing bench clocked the latches from fixed levels that the running circuit never has, and overstated the tail headroom where it is shortest.
+     - moderate
+     - The swing bench runs the whole circuit at 0.5 GHz after a supply ramp with vbn discharged, and reads each latch at the end of a half period of its own clock.
+     - swing at every corner: see the README. Its unit tests read a running stand-in with known levels.
+   * - 17
+     - vbn moved 19 mV pp under the 20 mVpp tone, because the amplifier's pfet output stage was referred to vdd.
+     - moderate
+     - The replica amplifier's first stage mirrors both halves of its pair to the output, and its second stage is an nfet with the Miller capacitor across it, so vbn is referred to ground.
+     - supply_jitter prints vbn's tone: under 0.5 mVpp at tt at both tones.
+   * - 18
+     - The noise bench's static copies drove no next stage and sat at assumed clock levels.
+     - moderate
+     - The static copies are held at the clock and data levels read from the running circuit, and the buffer copy drives a first-stage copy.
+     - phase_noise (stretch): see the README. It is an estimate from .noise.
+   * - 19
+     - A complementary amplifier fed directly from div2b has no pfet current at div2b's crossing level, and with each gate biased from its own drain, out rests mid-rail with no input, draws crowbar current and chatters.
+     - serious
+     - The input is AC-coupled, both gates are biased from the amplifier's own bias node through equal 100 kOhm res_high_po, and a 10% wider output-side pfet with the keeper lets an idle out rest at a rail.
+     - duty and divide_range at every corner. The converter alone with no input rests at a rail at tt, ff_cold, ss_cold and ff at 125 C and 1.62 V (development runs). The whole circuit with no input is in the crossings record.
+   * - 20
+     - Widening only the clock pairs would pull the buffer's output pole under 4 GHz at ss_hot and cost up to 1.6 mA to restore.
+     - serious
+     - One density rule for every stack device, paid for with lower tail currents and longer loads. The buffer's second stage runs at 0.93 mA on 0.75-unit loads, with its pole at 4.6 GHz at ss_hot (AC at the operating point of the whole circuit, a development run).
+     - supply_current at tt, divide_fast, and sensitivity at ss_hot: see the README.
+   * - 21
+     - A third of the CMOS reference for the converter alone left nothing for the CML path, which already moved about 2 ps through vbn.
+     - serious
+     - The CML path's share is printed on its own (cml_tone_ps, div2b's crossing). With vbn referred to ground it is 0.06 to 0.65 ps over the corners.
+     - supply_jitter at every corner.
+   * - 22
+     - A flip-flop reference at 1 GHz is at its limit at the slow corners, and a peak-to-peak TIE carries the simulator's floor.
+     - serious
+     - supply_jitter runs at 0.5 GHz in, fits the TIE's component at the tone over a whole number of tone periods, and was checked once with the time step halved.
+     - Halving the step at tt moved the ratio from 0.349 to 0.345 at 1 MHz and from 0.705 to 0.679 at 10 MHz (development runs of the earlier bias amplifier).
+   * - 23
+     - The swing read as high minus low output is R (I_on - I_off), up to 24 mV low at ss_hot.
+     - moderate
+     - The swing is the sum of the two drops from the top of the loads, which is I R exactly.
+     - swing at every corner.
