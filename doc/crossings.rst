@@ -1,0 +1,108 @@
+Crossings
+=========
+
+The four signed-off corners (tt, ss_hot, ss_cold, ff_cold) pair slow transistors with high passives and fast transistors with low ones, at the supply that hurts each most. The specification's ranges also allow the crossings below, where transistors, passives, supply and temperature pull against each other. Each block's shortest bench was run once at every crossing with ``make crossings``, outside CI, on the cells of this revision: div2a extracted, the other blocks as schematics with their wire loads. The configuration is ``crossings/isspra_crossings.toml``, which adds these corners to the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+   * - ss_hot_rclow
+     - ss
+     - 1.62 V
+     - 125 C
+     - low
+   * - ss_cold_rclow
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_cold_rchigh
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_hot_rchigh
+     - ff
+     - 1.62 V
+     - 125 C
+     - high
+
+Results
+-------
+
+Every block worked at every crossing, and every figure lies inside its row's limits. The buffer and div2a were run with the stage bench, div2b and the converter with the divide bench, the bias with the loop, swing and start-up benches, and the converter's duty cycle with two mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_hot_low
+     - ss_hot_rclow
+     - ss_cold_rclow
+     - ff_cold_rchigh
+     - ff_hot_rchigh
+   * - stage, cycles at 0.5 and 2.0 GHz, 200 mVpp
+     - 100, 100
+     - 100, 100
+     - 100, 100
+     - 100, 100
+     - 100, 100
+   * - divide, cycles at 0.5 and 2.0 GHz, 200 mVpp
+     - 100, 100
+     - 100, 100
+     - 100, 100
+     - 100, 100
+     - 100, 100
+   * - divide, supply current at 2.0 GHz (mA)
+     - 2.99
+     - 2.76
+     - 2.62
+     - 3.22
+     - 2.92
+   * - loop, phase margin (deg)
+     - 89.3
+     - 87.2
+     - 92.9
+     - 84.2
+     - 97.1
+   * - swing, four latches (mV)
+     - 353 to 358
+     - 348 to 355
+     - 330 to 334
+     - 442 to 447
+     - 462 to 473
+   * - swing, least tail headroom above the replica tail's saturation voltage (mV)
+     - 317
+     - 211
+     - 268
+     - 605
+     - 213
+   * - startup, settle time (ns)
+     - 137
+     - 140
+     - 126
+     - 135
+     - 167
+   * - duty at 1.6 GHz, two samples (%)
+     - 51.2 to 51.6
+     - 50.7 to 51.0
+     - 49.9
+     - 51.9 to 52.2
+     - 51.4 to 51.8
+
+The smallest swing, 330 mV at ss_cold_rclow, and the largest, 473 mV at ff_hot_rchigh, keep 30 and 27 mV from the specification's 300 and 500 mV.
+
+Whole circuit with no input
+---------------------------
+
+With the inputs held at 0 V behind 50 ohm (the idle bench, over 100 ns after 200 ns), div2a free-runs, because its latches regenerate with the clock pair balanced. out is then a clean clock from rail to rail, with no chatter and no mid-rail level, at 0.56 to 0.80 GHz (56 to 80 rising edges in the window) over tt, ss_cold and the five crossings, and the circuit draws 2.58 to 3.32 mA. A user who must tell a missing VCO from a running one can't rely on out stopping, and the self-test's count should be judged against the expected value rather than against zero.
