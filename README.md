@@ -1,6 +1,6 @@
 # Isspra
 
-Isspra is a divide-by-4 clock prescaler for the PLL feedback path of a SKY130 microcontroller. It takes a differential 0.5 to 2.0 GHz VCO clock and returns a CMOS clock at a quarter of that rate, from a 1.62 to 1.98 V supply over -40 to 125 C. The clock path is resistive-load current-mode logic (CML): an input buffer, two master-slave divide-by-2 stages and a self-biased differential-to-CMOS converter. A replica-bias loop sets the tail current of every CML stage so that each latch swings by the drop of a 50 uA reference current across a matched res_high_po resistor, which keeps the latch swing and the supply-induced jitter steady over process, supply and temperature.
+Isspra is a divide-by-4 clock prescaler for the PLL feedback path of a SKY130 microcontroller. It takes a differential 0.5 to 2.0 GHz VCO clock and returns a CMOS clock at a quarter of that rate, from a 1.62 to 1.98 V supply over -40 to 125 C. The clock path is resistive-load current-mode logic (CML): an input buffer, two master-slave divide-by-2 stages and a self-biased complementary converter that compares the last stage's two outputs and drives a CMOS inverter. A replica-bias loop sets the tail current of every CML stage so that each latch swings by the drop of a 50 uA reference current across a matched res_high_po resistor, which keeps the latch swing steady over process, supply and temperature. The first divide-by-2 stage (div2a), which sets the speed, is drawn in Magic and simulated from its extracted netlist.
 
 ```
  inp ─┐  ┌───────┐ ck1p/n ┌───────┐ ck2p/n ┌───────┐ q2p/n ┌───────┐
@@ -12,32 +12,47 @@ Isspra is a divide-by-4 clock prescaler for the PLL feedback path of a SKY130 mi
          └────────────────────────────────────────────────────────┘
 ```
 
+![Layout of div2a](doc/isspra_div2a_layout.png)
+
 ## Results
 
-Every figure below is from the schematic: the transistor-level netlists of cells/ with estimated wire loads, simulated by ngspice with the PDK's models. The table is the spec/table.md of the sign-off run of `make test` on 2026-12-20. The Where column gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone on 2026-12-20 (both configurations of `make test`). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Divides by 4 at typical, 100 output cycles with no missing or extra edge | at least 100, at most 100 | 100 |  | tt fin=2000000000.0 vin=0.2 | 100 | 100 | met on the schematic |
-| Correct division from 0.5 to 2.0 GHz input, at 200 mVpp and 1 Vpp differential | at least 100, at most 100 | 100 |  | tt fin=500000000.0 vin=0.2 | 100 | 100 | met on the schematic |
-| Input sensitivity at 2.0 GHz, differential peak-to-peak through 50 ohm, with mismatch | at most 200 | 87.508 | mVpp | ss_hot fin=2000000000.0 sample 4 | 22.211 | 87.508 | met on the schematic |
-| Latch swing, single-ended I*R, every latch | at least 300, at most 500 | 485.06 | mV | ss_hot | 327.74 | 485.06 | met on the schematic |
-| CMOS output duty cycle at 1.6 GHz input into 50 fF, with mismatch | at least 45, at most 55 | 51.246 | % | ss_hot fin=1600000000.0 vin=0.2 sample 2 | 49.008 | 51.246 | met on the schematic |
-| Supply current at 2.0 GHz input into 50 fF | at most 4.2 | 3.3591 | mA | tt fin=2000000000.0 vin=0.2 | 3.3591 | 3.3591 | met on the schematic |
-| Replica-bias loop phase margin | at least 55 | 80.03 | deg | tt | 80.03 | 82.713 | met on the schematic |
-| Start-up from a supply ramp: swing settled within 2% and output dividing | at most 2000 | 645.88 | ns | ss_hot | 159.82 | 645.88 | met on the schematic |
-| Maximum divide frequency of the model against the transistors | at most 10 |  | % |  |  |  | not measured |
-| Self-checking bench of the self-test counter on the model | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Outputs known after reset, in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Output clock period closed by the flow | at most 4 |  | ns |  |  |  | not measured |
-| On-chip variation derate used by the flow | at least 5 |  | % |  |  |  | not measured |
-| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing, antenna and DRC violations of the routed counter | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Correct division at 2.6 GHz input | at least 100, at most 100 | 100 |  | tt fin=2600000000.0 vin=0.2 | 100 | 100 | met on the schematic (stretch) |
-| Additive phase noise at 1 MHz offset, an estimate from .noise | at most -135 | -134.31 | dBc/Hz | tt | -134.31 | -134.31 | missed on the schematic (stretch) |
+| Divides by 4 at typical, 100 output cycles | 100 | 100 | | tt, 2.0 GHz, 200 mVpp | 100 | 100 | met |
+| Correct division from 0.5 to 2.0 GHz, at 200 mVpp and 1 Vpp | 100 | 100 | | every corner | 100 | 100 | met |
+| Input sensitivity at 2.0 GHz, with mismatch | at most 200 | 11.3 | mVpp | tt, sample 2 | 3.6 | 11.3 | met |
+| Latch swing, single-ended I R, every latch | 300 to 500 | 470.9 | mV | ss_hot, div2a master | 335.9 | 470.9 | met |
+| Duty cycle at 1.6 GHz into 50 fF, with mismatch | 45 to 55 | 52.2 | % | ff_cold, sample 6 | 50.1 | 52.2 | met |
+| Supply current at 2.0 GHz into 50 fF | at most 4.2 | 2.90 | mA | tt | 2.90 | 2.90 | met |
+| Replica-bias loop phase margin | at least 55 | 94.4 | deg | ss_hot | 94.4 | 99.2 | met |
+| Start-up from a supply ramp | at most 2000 | 193 | ns | ss_hot | 122 | 193 | met |
+| div2a alone between the buffer and div2b, 100 output cycles (analog configuration) | 100 | 100 | | every corner, 0.5 and 2.0 GHz, 200 mVpp and 1 Vpp | 100 | 100 | met |
+| Supply-induced jitter over the CMOS reference (project row) | at most 0.33 | 0.459 | | ss_hot, 10 MHz tone | 0.290 | 0.459 | missed, pending |
+| Correct division at 2.6 GHz (stretch) | 100 | 100 | | tt | 100 | 100 | met |
+| Additive phase noise at 1 MHz, an estimate from .noise (stretch) | at most -135 | -133.3 | dBc/Hz | tt | -133.3 | -133.3 | missed |
 
-The rows of the model, the self-test logic and its flow have no bench yet. They are on the pending list (signoff/pending), together with the drawn and extracted div2a, the datasheet and the four planted faults. Stretch rows gate nothing.
+The drawn div2a passes DRC in KLayout and Magic and matches its schematic in LVS. It covers 1608 um2 (38.1 by 42.3 um), and each of its four latch outputs carries 20.6 to 21.9 fF of wiring in its Magic extraction. Both planted faults are caught: the replica amplifier's inputs exchanged fails the swing row, and a cross-coupled drain wired to the wrong output fails LVS.
+
+The rows of the model, the self-test logic and its flow have no bench yet. They stand on the pending list (signoff/pending) with the datasheet, the remaining planted faults and the figures that miss a budget of the architecture. Stretch rows gate nothing.
+
+### Supply-induced jitter
+
+A team picks this prescaler over a CMOS divider for its low supply-induced jitter, so the supply_jitter bench measures it against a divide-by-4 of the PDK's sky130_fd_sc_hd flip-flops. Both run in one deck at 0.5 GHz in, each on its own supply with the same 20 mVpp tone, and the output's time-interval error at the tone is fitted. The standard cells come from the PDK's SPICE netlist, which has no junction areas, so the reference is not the characterised cell.
+
+| Corner | Tone | Prescaler (ps) | Reference (ps) | Ratio | CML path (ps) | vbn (mVpp) |
+|---|---|---|---|---|---|---|
+| tt | 1 MHz | 1.73 | 5.31 | 0.326 | 0.21 | 0.26 |
+| tt | 10 MHz | 2.22 | 5.59 | 0.397 | 0.14 | 0.50 |
+| ss_hot | 1 MHz | 3.95 | 9.69 | 0.408 | 0.33 | 0.60 |
+| ss_hot | 10 MHz | 4.44 | 9.67 | 0.459 | 0.51 | 0.47 |
+| ss_cold | 1 MHz | 7.29 | 17.27 | 0.422 | 0.28 | 0.37 |
+| ss_cold | 10 MHz | 6.96 | 16.67 | 0.417 | 0.43 | 0.40 |
+| ff_cold | 1 MHz | 0.74 | 2.55 | 0.290 | 0.02 | 0.19 |
+| ff_cold | 10 MHz | 1.23 | 2.74 | 0.450 | 0.23 | 0.39 |
+
+The prescaler moves 0.29 to 0.46 times as much as the CMOS divider, against the 0.33 that the design aims at, so the row is pending. The CML path's share (the TIE of div2b's crossing) is 0.02 to 0.51 ps, and nearly all of the rest is the converter's delay, which moves about 0.18 ps/mV. The attempts on the converter are in doc/failures.rst.
 
 ## Ports
 
@@ -49,43 +64,49 @@ The rows of the model, the self-test logic and its flow have no bench yet. They 
 | iref | input | reference current, 50 uA sunk from the pin, which carries Rref to vdd |
 | out | output | CMOS clock at fin/4, rated into 50 fF |
 
+With no input, div2a free-runs and out is a clean rail-to-rail clock at 0.56 to 0.80 GHz, not a stopped or chattering output (doc/crossings.rst). Judge a self-test count against its expected value, not against zero.
+
 ## Use
 
-You need the PDK under PDK_ROOT, ngspice and the `signoff` command, which this project uses for sign-off and does not contain. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
+You need the PDK under PDK_ROOT, ngspice, Magic and the `signoff` command, which this project uses for sign-off and does not contain. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
 
 Run the divide bench at typical (2.0 GHz, 200 mVpp), which prints the cycle count and the supply current:
 
     make sim
 
-Run the unit tests of the benches' measurements, the whole sign-off run over every corner and mismatch sample, and then print the pending list:
+Draw div2a, run the unit tests of the benches' measurements, sign off both configurations over every corner and mismatch sample, and print the pending list:
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test`.
+`.ci/run` installs what the tests need and runs `make test`. Three more targets are not part of CI: `make layout` draws div2a into build/layout/isspra_div2a.gds, `make layout-png` renews the picture above from it, and `make crossings` runs each block's shortest bench at the crossings recorded in doc/crossings.rst.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and isspra_top, which only wires them |
-| benches/ | one ngspice deck per figure of the limits file |
-| tests/ | unit tests that run each bench on stand-in cells with known answers; the stand-ins are in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the log of design failures |
+| benches/ | one ngspice deck per figure of the limits files |
+| layout/ | the Magic script that draws div2a from the PDK's device generators, and the script that draws its picture |
+| tests/ | unit tests that run each bench on stand-in cells with known answers (stand-ins in tests/cases), and the planted faults in tests/faults |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, run outside CI |
+| doc/ | the design review, the crossings record, the log of design failures and the layout picture |
 
 ## Run time
 
-The CPU time of each bench was measured by running the decks of one sign-off run again, one ngspice thread each, on this 8-core machine. Where the runs of a bench at a corner differ by more than 15% the range is given. The estimate is the architecture's figure for one run.
+Each figure is the wall time of one run in the sign-off run above, while eight single-threaded ngspice runs shared the eight cores, so it is close to the run's CPU time. The estimate is the architecture's figure for one run.
 
-| Bench | Runs | Estimate a run | tt | ss_hot | ss_cold | ff_cold | All runs | Estimate, all runs |
-|---|---|---|---|---|---|---|---|---|
-| divide | 26 | 72 s | 37 to 47 s | 36 to 48 s | 43 s | 38 to 49 s | 18.4 min | 31.2 min |
-| sensitivity | 16 | 90 s | 57 s | 60 to 72 s | 69 s | 61 s | 16.8 min | 24.0 min |
-| duty | 24 | 18 s | 12 to 15 s | 11 to 16 s | 14 s | 13 to 17 s | 5.5 min | 7.2 min |
-| startup | 4 | 240 s | 62 s | 54 s | 59 s | 66 s | 4.0 min | 16.0 min |
-| swing | 4 | 18 s | 1 s | 2 s | 2 s | 1 s | 0.1 min | 1.2 min |
-| loop | 4 | 6 s | 1 s | 1 s | 1 s | 1 s | 0.1 min | 0.4 min |
-| noise | 1 | 12 s | 16 s | | | | 0.3 min | 0.2 min |
-| Total | 79 | | | | | | 45 min | 80 min |
+| Bench | Runs | Estimate a run | tt | ss_hot | ss_cold | ff_cold | All runs |
+|---|---|---|---|---|---|---|---|
+| divide | 26 | 72 s | 64 to 100 s | 63 to 76 s | 67 to 77 s | 69 to 76 s | 31.7 min |
+| sensitivity | 16 | 90 s | 139 to 149 s | 144 to 152 s | 157 to 159 s | 148 to 155 s | 40.3 min |
+| duty | 24 | 18 s | 31 to 34 s | 29 to 31 s | 34 to 36 s | 33 to 35 s | 13.1 min |
+| startup | 4 | 240 s | 139 s | 145 s | 143 s | 146 s | 9.5 min |
+| swing | 4 | 60 s | 118 s | 121 s | 127 s | 123 s | 8.2 min |
+| loop | 4 | 6 s | 2 s | 1 s | 2 s | 2 s | 0.1 min |
+| noise | 1 | 12 s | 47 s | | | | 0.8 min |
+| supply_jitter | 8 | 120 s | 102 to 213 s | 101 to 228 s | 114 to 244 s | 122 to 255 s | 23.0 min |
+| stage (div2a alone) | 16 | 30 s | 38 to 46 s | 39 to 47 s | 36 to 44 s | 37 to 41 s | 10.8 min |
+| Total | 103 | | | | | | 137.5 min |
 
-The benches of the model, the self-test logic and its flow are not written yet, so they are not in the table. The whole of `.ci/run` on a clean clone, package installs included, took 7 min 14 s of wall time and 51 CPU-minutes on 8 cores on 2026-12-20. On a 2-core machine the same CPU time would take about 25 minutes.
+supply_jitter takes twice as long at 1 MHz as at 10 MHz, because its window spans a whole tone period. The planted faults add a swing run at each corner (112 s in all) and an LVS run. The whole of `.ci/run` on a clean clone, package installs included, took 21 min 51 s of wall time on 8 cores on 2026-12-20. On a 2-core machine the same work would take about 75 minutes.
