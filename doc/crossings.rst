@@ -105,4 +105,4 @@ The smallest swing, 330 mV at ss_cold_rclow, and the largest, 473 mV at ff_hot_r
 Whole circuit with no input
 ---------------------------
 
-With the inputs held at 0 V behind 50 ohm (the idle bench, over 100 ns after 200 ns), div2a free-runs, because its latches regenerate with the clock pair balanced. out is then a clean clock from rail to rail, with no chatter and no mid-rail level, at 0.56 to 0.80 GHz (56 to 80 rising edges in the window) over tt, ss_cold and the five crossings, and the circuit draws 2.58 to 3.32 mA. A user who must tell a missing VCO from a running one can't rely on out stopping, and the self-test's count should be judged against the expected value rather than against zero.
+With the inputs held at 0 V behind 50 ohm (the idle bench, over 100 ns after 200 ns), div2a free-runs, because its latches regenerate with the clock pair balanced. out is then a clean clock from rail to rail, with no chatter and no mid-rail level, at 0.56 to 0.80 GHz (56 to 80 rising edges in the window) over the five crossings and at tt and ss_cold (the same bench run with `signoff sim` at those two corners), and the circuit draws 2.58 to 3.32 mA. A user who must tell a missing VCO from a running one can't rely on out stopping, and the self-test's count should be judged against the expected value rather than against zero.
