@@ -106,7 +106,7 @@ Operating point of the converter alone on its unstable state
    The keeper makes sq bistable, and at ss_cold one DC operating point of the converter alone came out with out at 0.52 V, a state that no transient keeps. Idle behaviour is read from transients only.
 
 Supply-induced jitter above a third of the CMOS reference
-   The specification's ratio of 0.33 is not met. The supply_jitter bench (0.5 GHz in, 20 mVpp tone) reads ratios of 0.35 to 0.40 at 1 MHz and 0.49 to 1.12 at 10 MHz over the four corners. Three attempts at tt and 10 MHz, each a supply_jitter run on the schematic, are recorded here. The first Bazes converter, with a 2-stage inverter chain, read 0.74 (3.9 ps against 5.3 ps). Larger inverters, doubled amplifier tails, a halved amplifier and a 3-stage chain read 0.81, 0.75, 0.94 and 1.02. LVT nfets in the inverters with a weaker keeper read 0.71, and with an amplifier 1.5 times larger and larger inverters, the design that was kept, 0.70 (0.35 at 1 MHz). At 1 MHz, where vbn moves only 2 to 8 mVpp, and at 10 MHz with the bias block on a clean supply (tt and ff_cold), the present converter reads 0.32 to 0.40, so that is its own share. A static probe at 1.75 and 1.85 V gives 0.18 ps/mV for the converter, about 0.1% of its delay per mV, so its share of the budget (about 1 ps at tt) would take a converter delay near 100 ps. The rest at 10 MHz comes from vbn's ripple, which moves div2b's crossing (0.9 to 1.8 ps) and modulates the swing that reaches the converter. vbn's ripple is 14.5 to 16.5 mVpp at 10 MHz and 2.2 to 7.7 mVpp at 1 MHz.
+   The project's supply_jitter row, a ratio of at most 0.33, is not met. The supply_jitter bench (0.5 GHz in, 20 mVpp tone) reads ratios of 0.35 to 0.40 at 1 MHz and 0.49 to 1.12 at 10 MHz over the four corners. Three attempts at tt and 10 MHz, each a supply_jitter run on the schematic, are recorded here. The first Bazes converter, with a 2-stage inverter chain, read 0.74 (3.9 ps against 5.3 ps). Larger inverters, doubled amplifier tails, a halved amplifier and a 3-stage chain read 0.81, 0.75, 0.94 and 1.02. LVT nfets in the inverters with a weaker keeper read 0.71, and with an amplifier 1.5 times larger and larger inverters, the design that was kept, 0.70 (0.35 at 1 MHz). At 1 MHz, where vbn moves only 2 to 8 mVpp, and at 10 MHz with the bias block on a clean supply (tt and ff_cold), the present converter reads 0.32 to 0.40, so that is its own share. A static probe at 1.75 and 1.85 V gives 0.18 ps/mV for the converter, about 0.1% of its delay per mV, so its share of the budget (about 1 ps at tt) would take a converter delay near 100 ps. The rest at 10 MHz comes from vbn's ripple, which moves div2b's crossing (0.9 to 1.8 ps) and modulates the swing that reaches the converter. vbn's ripple is 14.5 to 16.5 mVpp at 10 MHz and 2.2 to 7.7 mVpp at 1 MHz.
 
 Converter jitter at 10 MHz after the bias loop was mended
    With the bias loop's output stage referred to ground, vbn's tone fell under 0.5 mVpp and the CML path's share (cml_tone_ps) to 0.11 and 0.17 ps at tt. The supply_jitter bench at tt still read 0.310 at 1 MHz (1.67 ps against 5.40 ps) and 0.408 at 10 MHz (2.20 ps against 5.41 ps), so the converter carried nearly all of it. The figures of this entry and the next come from supply_jitter and duty runs on the schematic with div2a extracted, at tt and 10 MHz unless another corner or tone is named. The rest come from the converter alone on a stand-in input, 400 mV differential at 125 MHz with 80 ps edges through 2 kOhm, whose common mode sits 0.2 V under vdd, into 50 fF at tt.
@@ -120,7 +120,7 @@ Converter jitter at 10 MHz after the bias loop was mended
    Two other changes were tried and dropped. A pfet_01v8_lvt driver pfet at l = 0.35 um and the same width moved out's rising edge 1.80 ps on the converter alone, for 20 ps more delay. MIM caps from an to a gate, to balance the amplifier's kickback into div2b, made the jitter worse. About 8 fF to gp read 0.442, and about 4.5 fF to gn, on the 13 kOhm converter with 3 um squaring devices, 0.377.
 
 A lower gate resistance cost the duty margin
-   A converter with 13 kOhm gate resistors and a squaring inverter of a 2.25 um nfet and a 4.5 um pfet was the last attempt on the ratio, and it was not kept. The table gives its supply_jitter runs (schematic, div2a extracted). It met the specification's 0.33 at tt and ff_cold at 1 MHz and, by a margin within the bench's numerical error, at ss_cold at 10 MHz, and missed it at ss_hot at both tones and at tt and ff_cold at 10 MHz. At ss_cold and 1 MHz the bench of that time gave no value, because the reference divider's fit showed 1.25 ps of drift over a window that sampled 124 of the tone period's 125 output periods, and the line that reported the drift stopped ngspice on an unset variable. The bench now times edges over a whole number of tone periods and prints that refusal correctly.
+   A converter with 13 kOhm gate resistors and a squaring inverter of a 2.25 um nfet and a 4.5 um pfet was the last attempt on the ratio, and it was not kept. The table gives its supply_jitter runs (schematic, div2a extracted). It met the row's 0.33 at tt and ff_cold at 1 MHz and, by a margin within the bench's numerical error, at ss_cold at 10 MHz, and missed it at ss_hot at both tones and at tt and ff_cold at 10 MHz. At ss_cold and 1 MHz the bench of that time gave no value, because the reference divider's fit showed 1.25 ps of drift over a window that sampled 124 of the tone period's 125 output periods, and the line that reported the drift stopped ngspice on an unset variable. The bench now times edges over a whole number of tone periods and prints that refusal correctly.
 
    ======== ========= ============ ============= =====
    Corner   Tone      Out's tone   Reference     Ratio
