@@ -28,46 +28,68 @@ module isspra_selftest #(
   assign ref_rst_n = ref_reset_sync[1];
 
   // Reset release, divided-clock domain
+  // The divided-clock domain is also reset at each start, so a run never inherits a window or count
+  // that a stopped prescaler left behind.
   logic [1:0] div_reset_sync;
+  logic       div_clear;
+  logic       div_arst_n;
   logic       div_rst_n;
 
-  always_ff @(posedge clk_div or negedge rst_n)
-    if (!rst_n) div_reset_sync <= 2'b00;
-    else        div_reset_sync <= {div_reset_sync[0], 1'b1};
+  assign div_arst_n = rst_n && !div_clear;
+
+  always_ff @(posedge clk_div or negedge div_arst_n)
+    if (!div_arst_n) div_reset_sync <= 2'b00;
+    else             div_reset_sync <= {div_reset_sync[0], 1'b1};
 
   assign div_rst_n = div_reset_sync[1];
 
-  // Window of WINDOW reference periods, opened on start
+  // Window of WINDOW reference periods, opened on the rising edge of start
   localparam int WINDOW_BITS = $clog2(WINDOW + 1);
   localparam int TIMEOUT_BITS = $clog2(TIMEOUT + 1);
 
-  typedef enum logic [1:0] {IDLE, COUNTING, WAITING} state_t;
+  typedef enum logic [1:0] {IDLE, CLEARING, COUNTING, WAITING} state_t;
 
   state_t                  state;
   logic [WINDOW_BITS-1:0]  window_left;
   logic [TIMEOUT_BITS-1:0] wait_left;
   logic                    window;
+  logic                    start_last;
   logic                    done_seen;
   logic                    count_good;
 
+  // The window opens one reference period after the clear is released, by which time the
+  // divided-clock domain has left reset (at least 12 divided periods at 0.5 GHz in).
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
       state        <= IDLE;
       window_left  <= '0;
       wait_left    <= '0;
       window       <= 1'b0;
-      pass         <= 1'b0;
-      fail         <= 1'b0;
-      timeout      <= 1'b0;
-    end else if (start && state != COUNTING) begin
-      state        <= COUNTING;
-      window_left  <= WINDOW_BITS'(WINDOW);
-      window       <= 1'b1;
+      start_last   <= 1'b0;
+      div_clear    <= 1'b0;
       pass         <= 1'b0;
       fail         <= 1'b0;
       timeout      <= 1'b0;
     end else begin
+      start_last <= start;
       case (state)
+        IDLE: begin
+          if (start && !start_last) begin
+            state     <= CLEARING;
+            div_clear <= 1'b1;
+            pass      <= 1'b0;
+            fail      <= 1'b0;
+            timeout   <= 1'b0;
+          end
+        end
+        CLEARING: begin
+          div_clear <= 1'b0;
+          if (!div_clear) begin
+            state       <= COUNTING;
+            window_left <= WINDOW_BITS'(WINDOW);
+            window      <= 1'b1;
+          end
+        end
         COUNTING: begin
           window_left <= window_left - 1'b1;
           if (window_left == 1) begin
@@ -89,7 +111,6 @@ module isspra_selftest #(
             wait_left <= wait_left - 1'b1;
           end
         end
-        default: ;
       endcase
     end
 
@@ -112,19 +133,14 @@ module isspra_selftest #(
       overflow     <= 1'b0;
       counting_div <= 1'b0;
       done_toggle  <= 1'b0;
-    end else if (window_sync[1]) begin
-      counting_div <= 1'b1;
-      if (!counting_div) begin
-        count    <= 12'd1;
-        overflow <= 1'b0;
-      end else if (&count) begin
-        overflow <= 1'b1;
-      end else begin
-        count <= count + 1'b1;
+    end else begin
+      counting_div <= window_sync[1];
+      if (window_sync[1]) begin
+        if (&count) overflow <= 1'b1;
+        else        count <= count + 1'b1;
+      end else if (counting_div) begin
+        done_toggle <= ~done_toggle;
       end
-    end else if (counting_div) begin
-      counting_div <= 1'b0;
-      done_toggle  <= ~done_toggle;
     end
 
   // Done toggle back into the clk_ref domain
