@@ -132,6 +132,9 @@ module selftest_tb;
     @(negedge clk_ref) start = 1'b1;
     @(negedge clk_ref) start = hold_start;
     expect_bit("busy after start", busy, 1'b1);
+    expect_bit("pass after start", pass, 1'b0);
+    expect_bit("fail after start", fail, 1'b0);
+    expect_bit("timeout after start", timeout, 1'b0);
     for (int cycle = 0; cycle < RESULT_CYCLES && !finished; cycle++) begin
       @(negedge clk_ref);
       finished = !busy;
@@ -148,6 +151,16 @@ module selftest_tb;
     expect_bit("timeout", timeout, 1'b0);
     expect_bit("overflow", overflow, 1'b0);
     expect_count(wanted - 1, wanted + 1);
+  endtask
+
+  // Check the result against the count it was read from
+  task automatic expect_decision(input int wanted);
+    logic good;
+
+    good = !overflow && int'(count) >= wanted - 1 && int'(count) <= wanted + 1;
+    expect_bit("pass for the count read", pass, good);
+    expect_bit("fail for the count read", fail, !good);
+    expect_bit("timeout", timeout, 1'b0);
   endtask
 
   task automatic expect_reset_values();
@@ -177,6 +190,28 @@ module selftest_tb;
     passing_case("pass at 0.75 GHz", 0.75e9, 1200);
     passing_case("pass at 1.0 GHz", 1.0e9, 1600);
 
+    // Set expected one count off 800, then two off 1600. The count may land one from its nominal
+    // value, so the result is judged against the count that was read.
+    begin_case("one count off");
+    drive(0.5e9, VIN_RUNNING, 1'b0);
+    run(799);
+    expect_count(799, 801);
+    expect_decision(799);
+    run(801);
+    expect_count(799, 801);
+    expect_decision(801);
+    end_case();
+
+    begin_case("two counts off");
+    drive(1.0e9, VIN_RUNNING, 1'b0);
+    run(1598);
+    expect_count(1599, 1601);
+    expect_decision(1598);
+    run(1602);
+    expect_count(1599, 1601);
+    expect_decision(1602);
+    end_case();
+
     begin_case("stopped prescaler");
     drive(0.5e9, VIN_STOPPED, 1'b0);
     run(800);
@@ -205,6 +240,11 @@ module selftest_tb;
     expect_bit("pass", pass, 1'b0);
     expect_bit("fail", fail, 1'b1);
     expect_bit("timeout", timeout, 1'b0);
+    expect_bit("overflow", overflow, 1'b1);
+    expect_count(4095, 4095);
+    run(4095);
+    expect_bit("pass with expected at full scale", pass, 1'b0);
+    expect_bit("fail with expected at full scale", fail, 1'b1);
     expect_bit("overflow", overflow, 1'b1);
     expect_count(4095, 4095);
     end_case();
