@@ -29,7 +29,8 @@ module isspra_selftest #(
 
   // Reset release, divided-clock domain
   // The divided-clock domain is also reset at each start, so a run never inherits a window or count
-  // that a stopped prescaler left behind.
+  // that a stopped prescaler left behind. The done toggle that this reset may send back arrives
+  // before the window closes, where done is ignored.
   logic [1:0] div_reset_sync;
   logic       div_clear;
   logic       div_arst_n;
@@ -116,7 +117,7 @@ module isspra_selftest #(
 
   assign busy = state != IDLE;
 
-  // Window into the divided-clock domain; its rising edge carries start
+  // Window into the divided-clock domain
   logic [1:0] window_sync;
 
   always_ff @(posedge clk_div or negedge div_rst_n)
