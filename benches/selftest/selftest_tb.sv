@@ -7,7 +7,8 @@ module selftest_tb;
   localparam int WINDOW = 64;
   localparam int TIMEOUT = 16;
 
-  // The reference runs 14 ppm off 10 MHz by an irrational factor, so its edges slide through every phase of the divided clock.
+  // The reference runs 14 ppm off 10 MHz by an irrational factor, so its edges slide through
+  // every phase of the divided clock.
   localparam real REF_HALF = 50_000.0 * (1.0 + 1.0e-5 * 1.414_213_562);
 
   localparam real VIN_RUNNING = 0.5;
@@ -233,7 +234,8 @@ module selftest_tb;
     end_case();
 
     // The divide-by-2 model at 1.53 GHz stands in for a divider free-running at 3.06 GHz in,
-    // because the sensitivity curve is only bound up to 2 GHz; 4896 counts would wrap onto 800.
+    // because the model's sensitivity curve is only bound up to 2 GHz. Its 4896 counts would
+    // wrap a 12-bit counter onto 800.
     begin_case("free-running divider");
     drive(1.53e9, VIN_RUNNING, 1'b1);
     run(800);
