@@ -6,10 +6,11 @@ CROSSING_CORNERS := ff_hot_low,ss_hot_rclow,ss_cold_rclow,ff_cold_rchigh,ff_hot_
 LAYOUT_CONFIG := signoff/isspra_div2a.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PLOT_PYTHON ?= build/plotenv/bin/python
 JOBS ?= $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff pending clean layout layout-png crossings
+.PHONY: sim test unit signoff pending clean layout layout-png crossings datasheet datasheet-runs
 
 # Divide bench at typical, 2.0 GHz and 200 mVpp
 sim:
@@ -43,6 +44,24 @@ crossings: layout
 	signoff sim $(CROSSINGS) loop stage divide --corner $(CROSSING_CORNERS) --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/clock -j $(JOBS)
 	signoff sim $(CROSSINGS) swing startup idle --corner $(CROSSING_CORNERS) --out build/crossings/bias -j $(JOBS)
 	signoff sim $(CROSSINGS) duty --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings/converter -j $(JOBS)
+
+# Datasheet sweeps, outside CI (the plots also read the last sign-off run)
+SWEEP_FIN := 0.3e9,0.5e9,1e9,1.5e9,2e9,2.5e9,3e9,3.5e9,4e9,4.5e9,5e9,5.5e9,6e9
+CURRENT_FIN := 0.5e9,1e9,1.5e9,2e9,2.5e9,3e9
+datasheet-runs: layout
+	signoff sim $(CONFIG) sensitivity --corner tt,ss_hot --at fin=$(SWEEP_FIN) --samples 0 --out build/datasheet/sensitivity -j $(JOBS)
+	signoff sim $(CONFIG) divide --corner tt --at fin=$(CURRENT_FIN) --at vin=0.2 --out build/datasheet/current -j $(JOBS)
+	signoff sim $(CONFIG) model --corner tt,ss_hot --out build/datasheet/model -j $(JOBS)
+
+# Datasheet plots and table from the sweeps and the last sign-off run, named by RUN
+RUN ?= the last sign-off run
+datasheet: layout-png $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots.py build/datasheet build/signoff doc "$(RUN)"
+
+# Plotting environment, kept under build
+build/plotenv/bin/python:
+	$(PYTHON) -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
 
 pending:
 	@echo "Open items (signoff/pending):"
