@@ -10,7 +10,7 @@ PLOT_PYTHON ?= build/plotenv/bin/python
 JOBS ?= $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff pending clean layout layout-png crossings datasheet datasheet-runs
+.PHONY: sim test unit signoff pending clean layout layout-png crossings datasheet datasheet-runs flow selftest
 
 # Divide bench at typical, 2.0 GHz and 200 mVpp
 sim:
@@ -38,6 +38,13 @@ layout:
 # Picture of the drawn div2a for the documents
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/isspra_div2a_png.py
+
+# Self-test counter on the model, and through the flow into build/flow
+selftest:
+	signoff sim $(CONFIG) selftest --out build/selftest -j 1
+
+flow:
+	flow/run.sh build/flow
 
 # Each block's shortest bench at the crossings, outside CI (results in doc/crossings.rst)
 crossings: layout
