@@ -209,3 +209,17 @@ Stage runs voided by a missing edge
 
 Speed lost to extraction
    The first drawing to the settled sizes gave each output net 21.6 to 23.1 fF of extracted wiring capacitance, against the 6 and 12 fF wire loads that the schematic had. A Magic extraction of the device strips with their own bars alone gives about 12.5 fF an output, so the trunks and jumpers of the channel between the latches carried the other 9 to 10 fF. About 5.5 fF couples the two outputs of a latch, 1.4 fF of it inside the cross-coupled pair. Spacing the complementary gate bars 1.0 um apart and the jumpers 0.8 um apart took only 0.5 fF off each output and grew the area by 20% (1582 to 1905 um2), so it was not kept. Moving the trunks of each latch's inner nodes (the clock pair's two drains and the tail node) to the latch's outer side narrowed the channel from 13.5 to 9.9 um and brought the outputs to 20.6 to 21.9 fF, and that drawing is kept. In the stage bench at ss_hot with 200 mVpp, the schematic without wire loads divides at 3, 4 and 5 GHz, while the extracted div2a divides up to 3.75 GHz and gives no correct cycle at 4 GHz. At tt the extracted div2a still divides at 5 GHz. The 2.0 GHz row keeps a margin of 1.75 GHz at ss_hot.
+
+Self-test counter
+-----------------
+
+The entries of this section come from the self-test bench (Icarus, on the model) and from runs of flow/run.sh.
+
+A held start restarted the run forever
+   The first cut took start as a level, so a start held high began a new run as soon as each window closed, and no result was ever held. Start now acts on its rising edge, and only while the counter is idle.
+
+A stopped prescaler passed on an old count
+   When clk_div stopped in the middle of a window, the divided-clock domain kept its window high and its partial count. A second run started with the prescaler still stopped and resumed after its window then counted on from the old value, and it passed with an expected value two counts above that. A stopped run also showed the previous run's count beside fail. Every start now resets the divided-clock domain for one reference period through its reset synchroniser, and the window opens one period after that reset is released, which leaves at least 12 divided periods at 0.5 GHz in.
+
+Incrementer too slow at the slow corner
+   The flow platform's half-adder map turned the count's incrementer into a ripple chain, which missed the 4 ns period by 1.16 ns at ss_100C_1v60. The flow's adder map is left empty, so ABC builds the incrementer, and the same path then closes with 0.48 ns of slack.
