@@ -222,4 +222,4 @@ A stopped prescaler passed on an old count
    When clk_div stopped in the middle of a window, the divided-clock domain kept its window high and its partial count. A second run started with the prescaler still stopped and resumed after its window then counted on from the old value, and it passed with an expected value two counts above that. A stopped run also showed the previous run's count beside fail. Every start now resets the divided-clock domain for one reference period through its reset synchroniser, and the window opens one period after that reset is released, which leaves at least 12 divided periods at 0.5 GHz in.
 
 Incrementer too slow at the slow corner
-   The flow platform's half-adder map turned the count's incrementer into a ripple chain, which missed the 4 ns period by 1.16 ns at ss_100C_1v60. The flow's adder map is left empty, so ABC builds the incrementer, and the same path then closes with 0.48 ns of slack.
+   The flow platform's half-adder map turned the count's incrementer into a ripple chain, which missed the 4 ns period by 1.16 ns at ss_100C_1v60. The flow's adder map is left empty, so ABC builds the incrementer, and the counter then closes with 0.41 ns of setup slack at the slow corner.
