@@ -14,64 +14,85 @@ module isspra_model #(
   output real  delay
 );
 
-  // Corner parameters, typical defaults
-  real buffer_gain = 4.0;      // clock swing at div2a over input EMF, low frequency
-  real buffer_pole = 6.0e9;    // Hz
-  real clock_floor = 0.02;     // div2a minimum clock swing near self-oscillation, V pp
-  real self_osc    = 3.1e9;    // div2a self-oscillation referred to the input, Hz
-  real clock_rise  = 0.30;     // V pp per (fraction of self_osc)^2 away from it
-  real idd_static  = 2.0e-3;   // A
-  real idd_per_hz  = 0.45e-12; // A/Hz
-  real delay_nom   = 260e-12;  // s, input crossing to out
-  real delay_slope = -0.18e-9; // s/V of vdd
-  real vdd_nom     = 1.8;
+  // Typical set, fitted by the model bench at tt on 2026-12-21 (div2a extracted, the other blocks
+  // as schematics)
+  real gain_dc     = 7.901;       // buffer small-signal gain, clock pp at div2a over input EMF pp
+  real gain_pole1  = 2.333e9;     // Hz
+  real gain_pole2  = 4.665e9;     // Hz
+  real swing_dc    = 1.125;       // buffer's limited output, V pp
+  real swing_pole  = 4.320e9;     // Hz
+  real clock_floor = -0.02397;    // V pp
+  real clock_rise  = 2.591e8;     // V Hz
+  real clock_limit = 5.604e9;     // div2a's speed limit, Hz
+  real idd_static  = 2.735e-3;    // A
+  real idd_per_hz  = 8.714e-14;   // A/Hz
+  real delay_nom   = 558.8e-12;   // s, input crossing to out rising
+  real delay_slope = -325.2e-12;  // s/V, within 10 ns of a supply step
+  real vdd_nom     = 1.8;         // V
 
-  // Load a corner's set, one "name value" a line
+  // Read a corner's set, one "name value" a line
   initial begin
     int    file;
+    string line;
     string name;
+    string rest;
     real   value;
 
     if (PARAMS != "") begin
       file = $fopen(PARAMS, "r");
       if (file == 0) $fatal(1, "isspra_model: can't read %s", PARAMS);
-      while ($fscanf(file, "%s %f\n", name, value) == 2) begin
-        case (name)
-          "buffer_gain": buffer_gain = value;
-          "buffer_pole": buffer_pole = value;
-          "clock_floor": clock_floor = value;
-          "self_osc":    self_osc = value;
-          "clock_rise":  clock_rise = value;
-          "idd_static":  idd_static = value;
-          "idd_per_hz":  idd_per_hz = value;
-          "delay_nom":   delay_nom = value;
-          "delay_slope": delay_slope = value;
-          "vdd_nom":     vdd_nom = value;
-          default: $fatal(1, "isspra_model: unknown parameter %s", name);
-        endcase
+      while ($fgets(line, file) > 0) begin
+        if (line == "\n") continue;
+        if ($sscanf(line, "%s %g%s", name, value, rest) != 2)
+          $fatal(1, "isspra_model: unreadable line in %s: %s", PARAMS, line);
+        if      (name == "gain_dc")     gain_dc = value;
+        else if (name == "gain_pole1")  gain_pole1 = value;
+        else if (name == "gain_pole2")  gain_pole2 = value;
+        else if (name == "swing_dc")    swing_dc = value;
+        else if (name == "swing_pole")  swing_pole = value;
+        else if (name == "clock_floor") clock_floor = value;
+        else if (name == "clock_rise")  clock_rise = value;
+        else if (name == "clock_limit") clock_limit = value;
+        else if (name == "idd_static")  idd_static = value;
+        else if (name == "idd_per_hz")  idd_per_hz = value;
+        else if (name == "delay_nom")   delay_nom = value;
+        else if (name == "delay_slope") delay_slope = value;
+        else if (name == "vdd_nom")     vdd_nom = value;
+        else $fatal(1, "isspra_model: unknown parameter %s in %s", name, PARAMS);
       end
       $fclose(file);
     end
   end
 
-  // Sensitivity curve
+  // Buffer: small-signal gain with two poles, limited to a swing with one pole
   function automatic real gain(input real f);
-    return buffer_gain / $sqrt(1.0 + (f / buffer_pole) ** 2);
+    return gain_dc / $sqrt((1.0 + (f / gain_pole1) ** 2) * (1.0 + (f / gain_pole2) ** 2));
   endfunction
 
+  function automatic real swing_max(input real f);
+    return swing_dc / $sqrt(1.0 + (f / swing_pole) ** 2);
+  endfunction
+
+  // div2a's least clock swing, unbounded at its speed limit
   function automatic real clock_min(input real f);
-    return clock_floor + clock_rise * ((f - self_osc) / self_osc) ** 2;
+    if (f >= clock_limit) return 1.0e30;
+    return clock_floor + clock_rise / (clock_limit - f);
   endfunction
 
+  // Sensitivity curve: the input whose limited clock swing, swing_max tanh(vin gain / swing_max),
+  // just clears div2a's minimum
   function automatic real vin_min(input real f);
-    return clock_min(f) / gain(f);
+    real ratio;
+    ratio = clock_min(f) / swing_max(f);
+    if (ratio >= 1.0) return 1.0e30;
+    return swing_max(f) / gain(f) * 0.5 * $ln((1.0 + ratio) / (1.0 - ratio));
   endfunction
 
   // Supply current and delay
   assign idd   = idd_static + idd_per_hz * fin;
   assign delay = delay_nom + delay_slope * (vdd - vdd_nom);
 
-  // Output clock at fin/DIVIDE; it stops low when the swing misses the curve
+  // Output clock at fin/DIVIDE, held low while the input is under the curve
   initial out = 1'b0;
 
   always begin
