@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+"""Model bench"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+POINT = re.compile(r"^point (\w+)((?: \w+=\S+)+)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|no such command|unable to open|"
+                   r"undefined parameter|singular matrix|cannot recover|fatal", re.I)
+PARAMETERS = ["gain_dc", "gain_pole1", "gain_pole2", "swing_dc", "swing_pole", "clock_floor",
+              "clock_rise", "clock_limit", "idd_static", "idd_per_hz", "delay_nom", "delay_slope",
+              "vdd_nom"]
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(message):
+    print(message, flush=True)
+
+
+# Reading ngspice's output
+
+def read_points(text):
+    """Every "point KIND name=value ..." line of a log, as (kind, {name: float})."""
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("point"):
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise BenchError(f"unreadable line: {line}")
+        values = {}
+        for pair in match.group(2).split():
+            name, value = pair.split("=", 1)
+            if not NUMBER.match(value):
+                raise BenchError(f"unreadable value of {name}: {line}")
+            values[name] = float(value)
+        points.append((match.group(1), values))
+    return points
+
+
+def check_log(text, deck):
+    for line in text.splitlines():
+        if FATAL.search(line):
+            raise BenchError(f"{deck}: {line.strip()}")
+    if not any(line.strip() == "done" for line in text.splitlines()):
+        raise BenchError(f"{deck}: the run did not finish")
+
+
+def select(points, kind):
+    return [values for name, values in points if name == kind]
+
+
+# Fits
+
+def grid_min(cost, low, high, count=60, passes=3):
+    """Minimum of a one-variable cost over a log grid, refined around the best point."""
+    for _ in range(passes):
+        grid = np.geomspace(low, high, count)
+        costs = [cost(x) for x in grid]
+        best = int(np.argmin(costs))
+        low = grid[max(best - 1, 0)]
+        high = grid[min(best + 1, count - 1)]
+    return grid[best]
+
+
+def pole_response(f, pole):
+    return 1.0 / np.sqrt(1.0 + (np.asarray(f) / pole) ** 2)
+
+
+def fit_gain(frequencies, gains):
+    """Gain with two poles, fitted on a log scale: (gain_dc, pole1, pole2) with pole1 <= pole2."""
+    f = np.asarray(frequencies, float)
+    log_gain = np.log(np.asarray(gains, float))
+    span = (0.1 * f.min(), 30.0 * f.max())
+
+    def residual(pole1, pole2):
+        shape = np.log(pole_response(f, pole1) * pole_response(f, pole2))
+        offset = np.mean(log_gain - shape)
+        return np.sum((log_gain - shape - offset) ** 2), math.exp(offset)
+
+    # Coarse grid, then finer grids around the best pair
+    pole1 = pole2 = None
+    low1, high1, low2, high2 = *span, *span
+    for _ in range(6):
+        pairs = [(p1, p2) for p1 in np.geomspace(low1, high1, 40) for p2 in np.geomspace(low2, high2, 40)
+                 if p1 <= p2]
+        pole1, pole2 = min(pairs, key=lambda pair: residual(*pair)[0])
+        width1 = (high1 / low1) ** (2 / 39)
+        width2 = (high2 / low2) ** (2 / 39)
+        low1, high1 = pole1 / width1, pole1 * width1
+        low2, high2 = pole2 / width2, pole2 * width2
+    return residual(pole1, pole2)[1], pole1, pole2
+
+
+def limit_swing(output, small_signal):
+    """The limit s for which s tanh(small_signal / s) equals the measured output."""
+    if output >= small_signal:
+        return output
+    low, high = output, 1.0e3 * output
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if middle * math.tanh(small_signal / middle) < output:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def fit_swing(frequencies, limits):
+    """Limited swing with one pole: (swing_dc, swing_pole)."""
+    f = np.asarray(frequencies, float)
+    log_limit = np.log(np.asarray(limits, float))
+
+    def residual(pole):
+        shape = np.log(pole_response(f, pole))
+        offset = np.mean(log_limit - shape)
+        return np.sum((log_limit - shape - offset) ** 2), math.exp(offset)
+
+    pole = grid_min(lambda p: residual(p)[0], 0.1 * f.min(), 100.0 * f.max())
+    return residual(pole)[1], pole
+
+
+def fit_clock(frequencies, swings):
+    """div2a's least swing, floor + rise/(limit - f), weighted for relative error."""
+    f = np.asarray(frequencies, float)
+    swing = np.asarray(swings, float)
+    if len(f) < 3:
+        raise BenchError("the clock fit needs three points")
+
+    def solve(limit):
+        design = np.column_stack([np.ones_like(f), 1.0 / (limit - f)]) / swing[:, None]
+        solution, *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
+        return np.sum((design @ solution - 1.0) ** 2), solution
+
+    limit = grid_min(lambda x: solve(x)[0], 1.001 * f.max(), 4.0 * f.max(), count=200)
+    floor, rise = solve(limit)[1]
+    return floor, rise, limit
+
+
+def fit_current(frequencies, currents):
+    """Supply current as a line in f: (static, per_hz)."""
+    if len(set(frequencies)) < 2:
+        raise BenchError("the current fit needs two frequencies")
+    per_hz, static = np.polyfit(np.asarray(frequencies, float), np.asarray(currents, float), 1)
+    return static, per_hz
+
+
+# Delays
+
+def crossings(time, wave, direction=0):
+    """Times at which a wave crosses zero, rising (1), falling (-1) or both (0)."""
+    time = np.asarray(time, float)
+    wave = np.asarray(wave, float)
+    before, after = wave[:-1], wave[1:]
+    rising = (before < 0) & (after >= 0)
+    falling = (before >= 0) & (after < 0)
+    chosen = rising if direction > 0 else falling if direction < 0 else rising | falling
+    index = np.nonzero(chosen)[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def stage_delay(causes, effects):
+    """Mean time from each effect back to the latest cause before it."""
+    delays = []
+    for effect in effects:
+        earlier = causes[causes < effect]
+        if len(earlier):
+            delays.append(effect - earlier.max())
+    if not delays:
+        raise BenchError("no edge to time")
+    return float(np.mean(delays))
+
+
+def chain_delay(table, start, stop):
+    """div2a, div2b and d2s delays in a window, from the clock at div2a to out rising."""
+    time = table[:, 0]
+    inside = (time >= start) & (time <= stop)
+    clock, divided, quarter, output = (table[inside, column] for column in range(1, 5))
+    time = time[inside]
+    return (stage_delay(crossings(time, clock), crossings(time, divided))
+            + stage_delay(crossings(time, divided), crossings(time, quarter))
+            + stage_delay(crossings(time, quarter), crossings(time, output, 1)))
+
+
+def phase_delay(sin_part, cos_part, frequency):
+    """Delay of a fundamental a sin(w t - phase) behind sin(w t)."""
+    phase = math.atan2(-cos_part, sin_part) % (2.0 * math.pi)
+    return phase / (2.0 * math.pi * frequency)
+
+
+# Parameters from the block runs
+
+def fit_parameters(buffer_points, stage_points, chain_table, vdd):
+    parameters = {"vdd_nom": vdd}
+
+    # Buffer gain and limit
+    small = sorted((p["fin"], p["swing"] / p["vin"]) for p in select(buffer_points, "buffer")
+                   if p["vin"] < 0.1)
+    large = sorted((p["fin"], p["swing"], p["vin"]) for p in select(buffer_points, "buffer")
+                   if p["vin"] >= 0.1)
+    if len(small) < 3 or len(large) < 2:
+        raise BenchError("the buffer run gave too few points")
+    gain_dc, pole1, pole2 = fit_gain(*zip(*small))
+    parameters.update(gain_dc=gain_dc, gain_pole1=pole1, gain_pole2=pole2)
+    limits = [limit_swing(swing, vin * gain_dc * pole_response(f, pole1) * pole_response(f, pole2))
+              for f, swing, vin in large]
+    parameters["swing_dc"], parameters["swing_pole"] = fit_swing([f for f, *_ in large], limits)
+
+    # Least clock swing: the 2.0 GHz bisection and each level's highest passing frequency
+    clock = [p for p in select(stage_points, "clock") if p["correct"] == p["cycles"]]
+    if not clock:
+        raise BenchError("div2a never divided at 2.0 GHz")
+    if len(clock) == len(select(stage_points, "clock")):
+        raise BenchError("div2a divided at every clock swing at 2.0 GHz")
+    least = min(clock, key=lambda p: p["emf"])
+    frequencies, swings = [least["fin"]], [least["swing"]]
+    for level in sorted({p["emf"] for p in select(stage_points, "speed")}):
+        runs = [p for p in select(stage_points, "speed") if p["emf"] == level]
+        passed = [p for p in runs if p["correct"] == p["cycles"]]
+        if not passed or len(passed) == len(runs):
+            raise BenchError(f"the speed bisection at {level} V did not bracket div2a's limit")
+        fastest = max(passed, key=lambda p: p["fin"])
+        frequencies.append(fastest["fin"])
+        swings.append(fastest["swing"])
+    floor, rise, limit = fit_clock(frequencies, swings)
+    parameters.update(clock_floor=floor, clock_rise=rise, clock_limit=limit)
+
+    # Supply current: the buffer at 200 mVpp beside the chain's line in f
+    step = select(buffer_points, "buffer_step")
+    chain = select(stage_points, "chain_step")
+    if len(step) != 1 or len(chain) != 1:
+        raise BenchError("a delay run is missing")
+    runs = clock + [p for p in select(stage_points, "speed") if p["correct"] == p["cycles"]]
+    static, per_hz = fit_current([p["fin"] for p in runs] + [chain[0]["fin"]],
+                                 [-p["idd"] for p in runs] + [-chain[0]["idd"]])
+    parameters["idd_static"] = static - step[0]["idd"]
+    parameters["idd_per_hz"] = per_hz
+
+    # Delay before and after the supply step
+    buffer_before = phase_delay(step[0]["sin_before"], step[0]["cos_before"], step[0]["fin"])
+    buffer_after = phase_delay(step[0]["sin_after"], step[0]["cos_after"], step[0]["fin"])
+    at = chain[0]["tstep"]
+    before = buffer_before + chain_delay(chain_table, at - 8e-9, at)
+    after = buffer_after + chain_delay(chain_table, at + 2e-9, at + 10e-9)
+    parameters["delay_nom"] = before
+    parameters["delay_slope"] = (after - before) / chain[0]["dvdd"]
+    return parameters
+
+
+def write_parameters(path, parameters):
+    missing = set(PARAMETERS) - set(parameters)
+    if missing:
+        raise BenchError(f"no value for {', '.join(sorted(missing))}")
+    lines = [f"{name} {parameters[name]:.6g}" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Runs
+
+def run_deck(name, folder, header, netlist, defaults=None):
+    """Run benches/NAME.sp on the run's netlist, with some parameter defaults replaced."""
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    for key, value in (defaults or {}).items():
+        deck, count = re.subn(rf"(^\.param .*\b{key}=)\S+", rf"\g<1>{value:.6g}", deck, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{name}.sp has no default for {key}")
+    for file, path in [("header.spice", header), ("cells.spice", netlist), ("top.spice", folder / "top.spice")]:
+        deck = deck.replace(f".include {file}\n", f'.include "{path}"\n')
+    (folder / f"{name}.sp").write_text(deck)
+    say(f"running {name}")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=3600)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    check_log(text, name)
+    return read_points(text)
+
+
+def run_model(folder, parameters_path, *arguments):
+    """Compile the model with its bench and run it; returns its printed figures."""
+    build = folder / "model.vvp"
+    sources = [ROOT / "model" / "isspra_model.sv", ROOT / "model" / "isspra_model_bench.sv"]
+    compile_run = subprocess.run(["iverilog", "-g2012", f'-DMODEL_PARAMS="{parameters_path}"',
+                                  "-o", str(build), *map(str, sources)],
+                                 capture_output=True, text=True, timeout=120)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog: {compile_run.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(build), *arguments], capture_output=True, text=True,
+                            timeout=600)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"the model run failed: {(result.stdout + result.stderr).strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match and NUMBER.match(match.group(2)):
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def circuit_fmax(points):
+    """Highest passing frequency of the whole circuit's bisection, which must have bracketed it."""
+    runs = select(points, "whole")
+    passed = [p["fin"] for p in runs if p["correct"] == p["cycles"]]
+    failed = [p["fin"] for p in runs if p["correct"] != p["cycles"]]
+    if not passed or not failed:
+        raise BenchError("the whole circuit's bisection did not bracket its highest frequency")
+    return max(passed)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # Top level without its includes, so that the cells come from the netlist alone
+    top = (ROOT / "cells" / "isspra_top.spice").read_text().splitlines()
+    (folder / "top.spice").write_text("\n".join(l for l in top if not l.startswith(".include")) + "\n")
+
+    # Block runs and the fit
+    buffer_points = run_deck("model_buffer", folder, header, netlist)
+    common = [p["cm"] for p in select(buffer_points, "buffer") if p["vin"] < 0.1 and p["fin"] == 2e9]
+    if len(common) != 1:
+        raise BenchError("the buffer run gave no common mode at 2.0 GHz")
+    stage_points = run_deck("model_stage", folder, header, netlist, {"cm": common[0]})
+    chain_table = np.loadtxt(folder / "chain_step.txt", skiprows=1)
+    parameters = fit_parameters(buffer_points, stage_points, chain_table, vdd)
+    write_parameters(folder / "model_params.txt", parameters)
+    for name in PARAMETERS:
+        say(f"fitted {name} {parameters[name]:.6g}")
+
+    # The model in Icarus
+    figures = run_model(folder, folder / "model_params.txt")
+    for name in ["fmax_model_ghz", "vin_min_2ghz_mvpp", "idd_2ghz_ma"]:
+        if name not in figures:
+            raise BenchError(f"the model printed no {name}")
+
+    # The whole circuit
+    fmax = circuit_fmax(run_deck("model_whole", folder, header, netlist))
+    error = abs(figures["fmax_model_ghz"] - fmax * 1e-9) / (fmax * 1e-9) * 100.0
+
+    print(f"fmax_circuit_ghz = {fmax * 1e-9:.6g}")
+    print(f"fmax_model_ghz = {figures['fmax_model_ghz']:.6g}")
+    print(f"fmax_error_pct = {error:.6g}")
+    print(f"idd_2ghz_ma = {figures['idd_2ghz_ma']:.6g}")
+    print(f"vin_min_2ghz_mvpp = {figures['vin_min_2ghz_mvpp']:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
