@@ -1,0 +1,223 @@
+"""Model bench: fit, delays and the model in Icarus on made-up data with known answers."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+
+FREQUENCIES = [1e9, 2e9, 3e9, 4.5e9, 6e9, 8e9]
+
+
+def gain(f):
+    return 8.0 / math.sqrt((1 + (f / 2e9) ** 2) * (1 + (f / 6e9) ** 2))
+
+
+def clock_min(f):
+    return 0.03 + 0.3e9 / (6e9 - f)
+
+
+def square(time, edges):
+    """A wave of +-1 that changes sign at each of the given times, starting low."""
+    return np.where(np.searchsorted(edges, time) % 2 == 1, 1.0, -1.0)
+
+
+def chain_table(delays_before, delays_after, step=12e-9):
+    """Clock at 2 GHz, then div2a, div2b and d2s edges with known delays on each side of a step."""
+    time = np.arange(0.0, 22e-9, 0.5e-12)
+    clock_edges = np.arange(0.3e-9, 22e-9, 0.25e-9)
+    delays = [delays_before if t < step else delays_after for t in clock_edges]
+    divided_edges = clock_edges + [d[0] for d in delays]
+    quarter_edges = divided_edges[::2] + [d[1] for d in delays[::2]]
+    out_edges = quarter_edges + [d[2] for d in delays[::2]]
+    clock = -np.cos(2 * np.pi * 2e9 * (time - 0.3e-9 + 0.125e-9))
+    return np.column_stack([time, clock, square(time, divided_edges), square(time, quarter_edges),
+                            square(time, out_edges)])
+
+
+# Fits
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_fit_finds_the_known_poles(order):
+    frequencies = FREQUENCIES[::order]
+    gain_dc, pole1, pole2 = model.fit_gain(frequencies, [gain(f) for f in frequencies])
+    print(f"gain {gain_dc:.4g}, poles {pole1:.4g} and {pole2:.4g} Hz")
+    assert gain_dc == pytest.approx(8.0, rel=0.02)
+    assert pole1 == pytest.approx(2e9, rel=0.03)
+    assert pole2 == pytest.approx(6e9, rel=0.03)
+
+
+def test_limit_undoes_the_soft_limit():
+    assert model.limit_swing(0.9 * math.tanh(2.0 / 0.9), 2.0) == pytest.approx(0.9, rel=1e-6)
+    assert model.limit_swing(0.5, 0.4) == 0.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clock_fit_finds_the_known_curve(order):
+    frequencies = [2e9, 4.5e9, 5e9, 5.5e9][::order]
+    floor, rise, limit = model.fit_clock(frequencies, [clock_min(f) for f in frequencies])
+    print(f"floor {floor:.4g} V, rise {rise:.4g} V Hz, limit {limit:.4g} Hz")
+    assert floor == pytest.approx(0.03, rel=0.02)
+    assert rise == pytest.approx(0.3e9, rel=0.02)
+    assert limit == pytest.approx(6e9, rel=0.005)
+
+
+def test_clock_fit_needs_three_points():
+    with pytest.raises(model.BenchError):
+        model.fit_clock([2e9, 5e9], [0.1, 0.3])
+
+
+def test_current_fit_finds_the_known_line():
+    static, per_hz = model.fit_current([5e9, 2e9, 3e9], [2.0e-3 + 0.1e-12 * f for f in [5e9, 2e9, 3e9]])
+    assert static == pytest.approx(2.0e-3, rel=1e-6)
+    assert per_hz == pytest.approx(0.1e-12, rel=1e-6)
+    with pytest.raises(model.BenchError):
+        model.fit_current([2e9, 2e9], [1e-3, 2e-3])
+
+
+def test_parameters_from_made_up_block_runs():
+    points = model.read_points((CASES / "model_blocks.log").read_text())
+    table = chain_table((20e-12, 30e-12, 100e-12), (18e-12, 27e-12, 90e-12))
+    parameters = model.fit_parameters(points, points, table, 1.8)
+    print(parameters)
+    expected = dict(gain_dc=8.0, gain_pole1=2e9, gain_pole2=6e9, swing_dc=1.0, swing_pole=5e9,
+                    clock_floor=0.03, clock_rise=0.3e9, clock_limit=6e9, idd_static=2.75e-3,
+                    idd_per_hz=0.1e-12, delay_nom=250e-12, delay_slope=-17e-12 / 0.05, vdd_nom=1.8)
+    for name, value in expected.items():
+        assert parameters[name] == pytest.approx(value, rel=0.03), name
+
+
+def test_bisection_that_never_failed_is_refused():
+    text = (CASES / "model_blocks.log").read_text()
+    kept = [line for line in text.splitlines() if not (" emf=0.4 " in line and "correct=0" in line)]
+    points = model.read_points("\n".join(kept))
+    with pytest.raises(model.BenchError, match="bracket"):
+        model.fit_parameters(points, points, chain_table((2e-11, 3e-11, 1e-10), (2e-11, 3e-11, 1e-10)), 1.8)
+
+
+# Delays
+
+def test_stage_delay_takes_the_latest_cause():
+    assert model.stage_delay(np.array([1.0, 1.5]), np.array([1.6])) == pytest.approx(0.1)
+    assert model.stage_delay(np.array([1.5, 1.0]), np.array([1.6])) == pytest.approx(0.1)
+    with pytest.raises(model.BenchError):
+        model.stage_delay(np.array([2.0]), np.array([1.0]))
+
+
+def test_crossings_by_direction():
+    time = np.linspace(0, 1, 1001)
+    wave = np.sin(2 * np.pi * 2 * time)
+    assert model.crossings(time, wave, 1) == pytest.approx([0.5], abs=1e-3)
+    assert model.crossings(time, wave, -1) == pytest.approx([0.25, 0.75], abs=1e-3)
+    assert len(model.crossings(time, wave)) == 3
+
+
+@pytest.mark.parametrize("delays", [(20e-12, 30e-12, 100e-12), (100e-12, 30e-12, 20e-12)])
+def test_chain_delay_adds_the_three_stages(delays):
+    table = chain_table(delays, delays)
+    assert model.chain_delay(table, 4e-9, 12e-9) == pytest.approx(150e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("delay", [40e-12, 310e-12])
+def test_phase_delay_of_a_late_sine(delay):
+    time = np.linspace(0, 4e-9, 40001)
+    wave = 0.4 * np.sin(2 * np.pi * 2e9 * (time - delay))
+    step = time[1] - time[0]
+    sin_part = np.sum(wave * np.sin(2 * np.pi * 2e9 * time)) * step
+    cos_part = np.sum(wave * np.cos(2 * np.pi * 2e9 * time)) * step
+    assert model.phase_delay(sin_part, cos_part, 2e9) == pytest.approx(delay, abs=0.5e-12)
+
+
+# Reading the runs
+
+def test_garbled_point_line_fails():
+    with pytest.raises(model.BenchError):
+        model.read_points((CASES / "model_garbled.log").read_text())
+
+
+@pytest.mark.parametrize("text", ["point whole fin=2e9\nTimestep too small\ndone\n",
+                                  "point whole fin=2e9 correct=16 cycles=16\n"])
+def test_failed_or_unfinished_run_fails(text):
+    with pytest.raises(model.BenchError):
+        model.check_log(text, "deck")
+
+
+@pytest.mark.parametrize("runs, fmax", [
+    ([(5e9, 16), (6.5e9, 3), (5.75e9, 16), (6.1e9, 0)], 5.75e9),
+    ([(6.1e9, 0), (5.75e9, 16), (6.5e9, 3), (5e9, 16)], 5.75e9),
+])
+def test_circuit_fmax_is_the_highest_pass(runs, fmax):
+    points = [("whole", {"fin": f, "correct": c, "cycles": 16}) for f, c in runs]
+    assert model.circuit_fmax(points) == fmax
+
+
+def test_circuit_fmax_needs_a_bracket():
+    with pytest.raises(model.BenchError):
+        model.circuit_fmax([("whole", {"fin": 5e9, "correct": 16, "cycles": 16})])
+
+
+def test_missing_parameter_is_not_written(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.write_parameters(tmp_path / "set.txt", {"gain_dc": 8.0})
+
+
+# The model in Icarus
+
+@pytest.fixture
+def known_set(tmp_path):
+    path = tmp_path / "model_params.txt"
+    shutil.copy(CASES / "model_params.txt", path)
+    return path
+
+
+def analytic_vin_min(f):
+    """The curve of tests/cases/model_params.txt: gain 8 (2 and 6 GHz), limit 1 V (5 GHz)."""
+    limit = 1.0 / math.sqrt(1 + (f / 5e9) ** 2)
+    ratio = clock_min(f) / limit
+    return limit / gain(f) * math.atanh(ratio)
+
+
+def test_model_divides_above_the_curve(tmp_path, known_set):
+    figures = model.run_model(tmp_path, known_set, "+vin=0.2", "+fin=3e9")
+    assert figures["cycles"] == 32
+    assert figures["idd_ma"] == pytest.approx(2.75 + 0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("vin, fin", [(0.01, 3e9), (1.0, 6.5e9)])
+def test_model_stops_under_the_curve(tmp_path, known_set, vin, fin):
+    assert model.run_model(tmp_path, known_set, f"+vin={vin}", f"+fin={fin}")["cycles"] == 0
+
+
+def test_model_bisections_find_the_known_curve(tmp_path, known_set):
+    figures = model.run_model(tmp_path, known_set)
+    low, high = 2e9, 5.999e9
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if analytic_vin_min(middle) <= 0.2 else (low, middle)
+    print(figures, low)
+    assert figures["fmax_model_ghz"] == pytest.approx(low * 1e-9, rel=1e-3)
+    assert figures["vin_min_2ghz_mvpp"] == pytest.approx(analytic_vin_min(2e9) * 1e3, rel=1e-3)
+    assert figures["idd_2ghz_ma"] == pytest.approx(2.95, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["model_params_unknown.txt", "model_params_garbled.txt", "no_such_file.txt"])
+def test_bad_parameter_file_fails(tmp_path, case):
+    path = CASES / case
+    with pytest.raises(model.BenchError):
+        model.run_model(tmp_path, path)
+
+
+def test_model_bench_compiles_with_the_default_set(tmp_path):
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "m.vvp"),
+                             str(ROOT / "model" / "isspra_model.sv"),
+                             str(ROOT / "model" / "isspra_model_bench.sv")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
