@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 POINT = re.compile(r"^point (\w+)((?: \w+=\S+)+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|no such command|unable to open|"
-                   r"undefined parameter|singular matrix|cannot recover|fatal", re.I)
+                   r"undefined parameter|singular matrix|cannot recover|fatal|^\s*error(?!: measure)", re.I)
 PARAMETERS = ["gain_dc", "gain_pole1", "gain_pole2", "swing_dc", "swing_pole", "clock_floor",
               "clock_rise", "clock_limit", "idd_static", "idd_per_hz", "delay_nom", "delay_slope",
               "vdd_nom"]

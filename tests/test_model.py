@@ -145,10 +145,15 @@ def test_garbled_point_line_fails():
 
 
 @pytest.mark.parametrize("text", ["point whole fin=2e9\nTimestep too small\ndone\n",
+                                  "Error: no such vector clock\ndone\n",
                                   "point whole fin=2e9 correct=16 cycles=16\n"])
 def test_failed_or_unfinished_run_fails(text):
     with pytest.raises(model.BenchError):
         model.check_log(text, "deck")
+
+
+def test_failed_edge_measure_is_expected():
+    model.check_log("Error: measure  tedge  when(WHEN) : out of interval\ndone\n", "deck")
 
 
 @pytest.mark.parametrize("runs, fmax", [
