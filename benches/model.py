@@ -15,6 +15,7 @@ POINT = re.compile(r"^point (\w+)((?: \w+=\S+)+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|no such command|unable to open|"
                    r"undefined parameter|singular matrix|cannot recover|fatal|^\s*error(?!: measure)", re.I)
+CELLS = ["isspra_inbuf", "isspra_div2a", "isspra_div2b", "isspra_d2s", "isspra_bias"]
 PARAMETERS = ["gain_dc", "gain_pole1", "gain_pole2", "swing_dc", "swing_pole", "clock_floor",
               "clock_rise", "clock_limit", "idd_static", "idd_per_hz", "delay_nom", "delay_slope",
               "vdd_nom"]
@@ -58,6 +59,14 @@ def check_log(text, deck):
         raise BenchError(f"{deck}: the run did not finish")
 
 
+def check_netlist(text):
+    """Every block must come from the run's netlist, once."""
+    defined = re.findall(r"^\.subckt (\S+)", text, flags=re.M | re.I)
+    for cell in CELLS:
+        if defined.count(cell) != 1:
+            raise BenchError(f"the netlist defines {cell} {defined.count(cell)} times")
+
+
 def select(points, kind):
     return [values for name, values in points if name == kind]
 
@@ -91,7 +100,6 @@ def fit_gain(frequencies, gains):
         return np.sum((log_gain - shape - offset) ** 2), math.exp(offset)
 
     # Coarse grid, then finer grids around the best pair
-    pole1 = pole2 = None
     low1, high1, low2, high2 = *span, *span
     for _ in range(6):
         pairs = [(p1, p2) for p1 in np.geomspace(low1, high1, 40) for p2 in np.geomspace(low2, high2, 40)
@@ -264,6 +272,9 @@ def write_parameters(path, parameters):
     missing = set(PARAMETERS) - set(parameters)
     if missing:
         raise BenchError(f"no value for {', '.join(sorted(missing))}")
+    unusable = [name for name in PARAMETERS if not math.isfinite(parameters[name])]
+    if unusable:
+        raise BenchError(f"the fit gave no usable {', '.join(unusable)}")
     lines = [f"{name} {parameters[name]:.6g}" for name in PARAMETERS]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -330,6 +341,8 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+    check_netlist(netlist.read_text())
 
     # Top level without its includes, so that the cells come from the netlist alone
     top = (ROOT / "cells" / "isspra_top.spice").read_text().splitlines()

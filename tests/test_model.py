@@ -152,6 +152,15 @@ def test_failed_or_unfinished_run_fails(text):
         model.check_log(text, "deck")
 
 
+def test_netlist_must_hold_every_block_once():
+    blocks = "".join(f".subckt {cell} vdd vss\n.ends\n" for cell in model.CELLS)
+    model.check_netlist(blocks)
+    with pytest.raises(model.BenchError):
+        model.check_netlist(blocks.replace("isspra_bias", "isspra_other"))
+    with pytest.raises(model.BenchError):
+        model.check_netlist(blocks + ".subckt isspra_div2a vdd vss\n.ends\n")
+
+
 def test_failed_edge_measure_is_expected():
     model.check_log("Error: measure  tedge  when(WHEN) : out of interval\ndone\n", "deck")
 
@@ -170,9 +179,14 @@ def test_circuit_fmax_needs_a_bracket():
         model.circuit_fmax([("whole", {"fin": 5e9, "correct": 16, "cycles": 16})])
 
 
-def test_missing_parameter_is_not_written(tmp_path):
+def test_missing_or_failed_parameter_is_not_written(tmp_path):
     with pytest.raises(model.BenchError):
         model.write_parameters(tmp_path / "set.txt", {"gain_dc": 8.0})
+    parameters = dict.fromkeys(model.PARAMETERS, 1.0)
+    model.write_parameters(tmp_path / "set.txt", parameters)
+    parameters["clock_limit"] = float("nan")
+    with pytest.raises(model.BenchError):
+        model.write_parameters(tmp_path / "set.txt", parameters)
 
 
 # The model in Icarus
