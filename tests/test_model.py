@@ -1,4 +1,4 @@
-"""Model bench: fit, delays and the model in Icarus on made-up data with known answers."""
+"""Model bench on made-up block runs and parameter sets"""
 
 import math
 import shutil
