@@ -5,6 +5,7 @@ import re
 import statistics
 import subprocess
 import sys
+import tempfile
 import tomllib
 from collections import defaultdict
 from pathlib import Path
@@ -136,15 +137,23 @@ def figure_table(runs, run):
     return lines
 
 
+def model_parameters(sweeps, corner):
+    """Return the parameter file that the model bench fitted at a corner."""
+    path = Path(sweeps) / "model" / "spec" / "model" / corner / "model_params.txt"
+    if not path.is_file():
+        raise FileNotFoundError(f"no model parameters at {corner}: {path}")
+    return path
+
+
 def model_curve(parameters, frequencies):
     """Run the model in Icarus and return its sensitivity (mVpp) and current (mA) at each f."""
-    work = Path(parameters).parent
+    work = Path(tempfile.mkdtemp(prefix="isspra_curve_"))
     bench = work / "curve_tb.sv"
     bench.write_text(
         "module curve_tb;\n"
         "  real vin = 0.0, fin = 1.0e9, vdd = 1.8, idd, delay;\n"
         "  logic out;\n"
-        f'  isspra_model #(.PARAMS("{parameters}")) dut(.vin, .fin, .vdd, .out, .idd, .delay);\n'
+        f'  isspra_model #(.PARAMS("{Path(parameters).resolve()}")) dut(.vin, .fin, .vdd, .out, .idd, .delay);\n'
         "  initial begin\n"
         "    #1;\n"
         + "".join(f"    fin = {f:.6e}; #1; $display(\"curve %e %e %e\", fin, "
@@ -199,8 +208,7 @@ def main(sweeps, signoff, out, run):
         points.sort()
         axes.plot([f / 1e9 for f, _ in points], [v for _, v in points], marker, color=colour,
                   label=f"{corner}, transistors")
-        params = sweeps / "model" / f"{corner}.params"
-        curve = model_curve(params, frequencies)
+        curve = model_curve(model_parameters(sweeps, corner), frequencies)
         axes.plot([f / 1e9 for f, _, _ in curve], [v for _, v, _ in curve], "-", color=colour,
                   label=f"{corner}, model")
     axes.axhline(200, color="grey", linestyle=":", label="specification at 2.0 GHz")
@@ -220,7 +228,7 @@ def main(sweeps, signoff, out, run):
                     for corner, parameters, figures in bench_runs(sweeps / "current", "divide"))
     axes.plot([f / 1e9 for f, _ in points], [i for _, i in points], "o", color="C0",
               label="tt, transistors")
-    curve = model_curve(sweeps / "model" / "tt.params", frequencies)
+    curve = model_curve(model_parameters(sweeps, "tt"), [f for f in frequencies if f <= 3.0e9])
     axes.plot([f / 1e9 for f, _, _ in curve], [i for _, _, i in curve], "-", color="C0",
               label="tt, model")
     axes.axhline(4.2, color="grey", linestyle=":", label="specification at 2.0 GHz")
