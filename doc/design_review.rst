@@ -142,3 +142,8 @@ The first cut was reviewed once it met every binding row on the schematic. The r
      - moderate
      - The swing is the sum of the two drops from the top of the loads, which is I R exactly.
      - swing at every corner.
+   * - 24
+     - The self-test's stopped prescaler assumes that out stops, but with no input the transistors free-run and out runs at 0.56 to 0.80 GHz, faster than the 4 ns at which the counter is timed, so its count is not defined there.
+     - moderate
+     - None in the logic. A free-running out gives 3584 counts or more, which saturate or lie far above every expected value up to 1.0 GHz in, and a count corrupted by timing would have to land within one of the expected value to pass. The datasheet tells you so.
+     - selftest_bench, with a stopped and a free-running prescaler on the model. The idle bench of the crossings record gives out's rate with no input.
