@@ -68,29 +68,44 @@ With no input, div2a free-runs and out is a clean rail-to-rail clock at 0.56 to 
 
 ## Use
 
-You need the PDK under PDK_ROOT, ngspice, Magic and the `signoff` command, which this project uses for sign-off and does not contain. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
+You need the PDK under PDK_ROOT, ngspice, Magic, Icarus Verilog 13, OpenROAD-flow-scripts under FLOW_HOME and the `signoff` command, which this project uses for sign-off and does not contain. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
 
 Run the divide bench at typical (2.0 GHz, 200 mVpp), which prints the cycle count and the supply current:
 
     make sim
 
-Draw div2a, run the unit tests of the benches' measurements, sign off both configurations over every corner and mismatch sample, and print the pending list:
+Draw div2a, run the unit tests, sign off both configurations over every corner and mismatch sample, and print the pending list:
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test`. Three more targets are not part of CI: `make layout` draws div2a into build/layout/isspra_div2a.gds, `make layout-png` renews the picture above from it, and `make crossings` runs each block's shortest bench at the crossings recorded in doc/crossings.rst.
+`.ci/run` installs what the tests need and runs `make test`. These targets are not part of CI:
+
+| Target | What it does |
+|---|---|
+| `make selftest` | the self-test counter's bench and reset test on the model, in Icarus |
+| `make flow` | the counter through OpenROAD-flow-scripts on sky130hd into build/flow, with its figures |
+| `make layout` | draws div2a into build/layout/isspra_div2a.gds |
+| `make layout-png` | renews the layout picture from it |
+| `make crossings` | each block's shortest bench at the crossings recorded in doc/crossings.rst |
+| `make datasheet-runs` | the datasheet's sweeps (sensitivity from 0.3 to 6 GHz at tt and ss_hot, supply current against frequency, the model at tt and ss_hot) |
+| `make datasheet` | the datasheet's plots and table of figures, from those sweeps and the last sign-off run in build/signoff (name that run with RUN="...") |
+
+`make datasheet` makes a Python environment in build/plotenv and installs matplotlib into it from PyPI.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and isspra_top, which only wires them |
-| benches/ | one ngspice deck per figure of the limits files |
+| benches/ | one ngspice deck per figure of the limits files, the model bench (benches/model.py and its decks) and the self-test benches (benches/selftest/) |
+| model/ | the real-number SystemVerilog model and the bench that bisects its highest frequency |
+| rtl/ | the self-test counter |
+| flow/ | the script, configuration and constraints that take the counter through OpenROAD-flow-scripts, and the reader of its reports |
 | layout/ | the Magic script that draws div2a from the PDK's device generators, and the script that draws its picture |
-| tests/ | unit tests that run each bench on stand-in cells with known answers (stand-ins in tests/cases), and the planted faults in tests/faults |
+| tests/ | unit tests of every measurement the project writes (stand-ins and report excerpts in tests/cases), and the planted faults in tests/faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, run outside CI |
-| doc/ | the design review, the crossings record, the log of design failures and the layout picture |
+| doc/ | the datasheet with its plots and their generator, the design review, the crossings record and the log of design failures |
 
 ## Run time
 
