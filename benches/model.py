@@ -16,9 +16,9 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|no such command|unable to open|"
                    r"undefined parameter|singular matrix|cannot recover|fatal|^\s*error(?!: measure)", re.I)
 CELLS = ["isspra_inbuf", "isspra_div2a", "isspra_div2b", "isspra_d2s", "isspra_bias"]
-PARAMETERS = ["gain_dc", "gain_pole1", "gain_pole2", "swing_dc", "swing_pole", "clock_floor",
-              "clock_rise", "clock_limit", "idd_static", "idd_per_hz", "delay_nom", "delay_slope",
-              "vdd_nom"]
+PARAMETERS = ["gain_dc", "gain_pole1", "gain_pole2", "swing_dc", "swing_pole", "clock_window",
+              "clock_self", "clock_knee", "clock_knee_swing", "clock_floor", "clock_rise", "clock_limit",
+              "idd_static", "idd_per_hz", "delay_nom", "delay_slope", "vdd_nom"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -157,6 +157,32 @@ def fit_clock(frequencies, swings):
     return floor, rise, limit
 
 
+def fit_lock(frequencies, swings, natural):
+    """div2a's least swing below its self-oscillation, window (1 - f/natural), weighted for relative error."""
+    detuning = 1.0 - np.asarray(frequencies, float) / natural
+    swing = np.asarray(swings, float)
+    if len(set(detuning)) < 2:
+        raise BenchError("the lock fit needs two frequencies")
+    if np.any(detuning <= 0):
+        raise BenchError("the lock fit takes frequencies below the self-oscillation only")
+    ratio = detuning / swing
+    return float(np.sum(ratio) / np.sum(ratio ** 2))
+
+
+def least_swings(points):
+    """Least passing clock swing of each frequency's bisection, which must have bracketed it."""
+    least = {}
+    for frequency in sorted({p["fin"] for p in points}):
+        runs = [p for p in points if p["fin"] == frequency]
+        passed = [p for p in runs if p["correct"] == p["cycles"]]
+        if not passed:
+            raise BenchError(f"div2a never divided at {frequency * 1e-9:.4g} GHz")
+        if len(passed) == len(runs):
+            raise BenchError(f"div2a divided at every clock swing at {frequency * 1e-9:.4g} GHz")
+        least[frequency] = min(passed, key=lambda p: p["emf"])["swing"]
+    return least
+
+
 def fit_current(frequencies, currents):
     """Supply current as a line in f: (static, per_hz)."""
     if len(set(frequencies)) < 2:
@@ -227,14 +253,28 @@ def fit_parameters(buffer_points, stage_points, chain_table, vdd):
               for f, swing, vin in large]
     parameters["swing_dc"], parameters["swing_pole"] = fit_swing([f for f, *_ in large], limits)
 
-    # Least clock swing: the 2.0 GHz bisection and each level's highest passing frequency
-    clock = [p for p in select(stage_points, "clock") if p["correct"] == p["cycles"]]
-    if not clock:
-        raise BenchError("div2a never divided at 2.0 GHz")
-    if len(clock) == len(select(stage_points, "clock")):
-        raise BenchError("div2a divided at every clock swing at 2.0 GHz")
-    least = min(clock, key=lambda p: p["emf"])
-    frequencies, swings = [least["fin"]], [least["swing"]]
+    # Least clock swing at each bisected frequency, and div2a's own frequency
+    least = least_swings(select(stage_points, "clock"))
+    free = select(stage_points, "self")
+    if len(free) != 1:
+        raise BenchError("the self-oscillation run is missing")
+    natural = free[0]["fself"]
+    if 2e9 not in least:
+        raise BenchError("the 2.0 GHz bisection is missing")
+
+    # Below the self-oscillation div2a must stay locked to the clock
+    below = [f for f in least if f < natural]
+    parameters["clock_window"] = fit_lock(below, [least[f] for f in below], natural)
+    parameters["clock_self"] = natural
+
+    # Above it the lock holds up to the knee, a quarter above the self-oscillation
+    knee = [f for f in least if abs(f / (1.25 * natural) - 1.0) < 1e-3]
+    if len(knee) != 1:
+        raise BenchError("no bisection above div2a's self-oscillation")
+    parameters.update(clock_knee=knee[0], clock_knee_swing=least[knee[0]])
+
+    # Past the knee the speed limit: the knee and each level's fastest pass
+    frequencies, swings = [knee[0]], [least[knee[0]]]
     for level in sorted({p["emf"] for p in select(stage_points, "speed")}):
         runs = [p for p in select(stage_points, "speed") if p["emf"] == level]
         passed = [p for p in runs if p["correct"] == p["cycles"]]
@@ -251,6 +291,7 @@ def fit_parameters(buffer_points, stage_points, chain_table, vdd):
     chain = select(stage_points, "chain_step")
     if len(step) != 1 or len(chain) != 1:
         raise BenchError("a delay run is missing")
+    clock = [p for p in select(stage_points, "clock") if p["fin"] == 2e9 and p["correct"] == p["cycles"]]
     runs = clock + [p for p in select(stage_points, "speed") if p["correct"] == p["cycles"]]
     static, per_hz = fit_current([p["fin"] for p in runs] + [chain[0]["fin"]],
                                  [-p["idd"] for p in runs] + [-chain[0]["idd"]])

@@ -5,8 +5,8 @@ Model bench, divider chain
 .include cells.spice
 
 * Defaults for a run by hand
-.param vdd=1.8 fin=2e9 emf=0.2 cm=1.22 dvdd=0 tstep=1
-.csparam fin={fin} tsettle=2n cycles=8 vth={vdd/2}
+.param vdd=1.8 fin=2e9 emf=0.2 cm=1.22 dvdd=0 tstep=1 kick=0
+.csparam fin={fin} tsettle=2n pull_in=5n cycles=8 vth={vdd/2}
 
 * Sources
 * The clock comes from a sine at the buffer's output common mode (cm) behind the buffer's own
@@ -23,6 +23,9 @@ xrsn2 sn rsn2 0 sky130_fd_pr__res_high_po w=1.41 l=1.25
 xrsn3 rsn2 rsn3 0 sky130_fd_pr__res_high_po w=1.41 l=1.25
 xrsn4 rsn3 ck1n 0 sky130_fd_pr__res_high_po w=1.41 l=1.25
 iiref iref 0 50u
+* A short current into ck2p starts div2a's own oscillation, which a matched latch would otherwise
+* never leave. It stays at zero in every other run.
+ikick 0 ck2p pulse(0 {kick} 0 10p 10p 50p)
 
 * Device under test, loaded by the rest of the chain
 xbias vdd 0 iref rep rep vbn isspra_bias
@@ -37,6 +40,7 @@ let pi = 3.14159265358979
 * Vectors made before the first analysis live in the constant plot, where every later run sees them.
 let ftrial = 0
 let period = 0
+let fself = 0
 
 * Least clock swing at 2.0 GHz, bisected on a log scale from 4 mV to 1.6 V
 let low = 0.004
@@ -132,6 +136,70 @@ foreach level 0.4 0.8 1.6
       let high = ftrial
     end
     let ftrial = (low + high)/2
+  end
+end
+
+* div2a's own oscillation with no clock, referred to the input
+alterparam emf = 0
+alterparam kick = 100u
+reset
+tran 5p 12n
+let divided = v(ck2p) - v(ck2n)
+meas tran tfirst when divided=0 rise=1 td=4n
+meas tran tlast when divided=0 rise=6 td=4n
+let fself = 2*5/(tlast - tfirst)
+echo "point self fself=$&fself"
+alterparam kick = 0
+
+* Least clock swing at 1.0 GHz and a quarter above the self-oscillation, bisected on a log scale
+* from 20 to 320 mV. Near the self-oscillation div2a pulls in slowly, so these runs wait 5 ns before
+* counting, as the sensitivity bench does.
+foreach target 1e9 0
+  let ftrial = $target
+  if ftrial = 0
+    let ftrial = 1.25*fself
+  end
+  let low = 0.02
+  let high = 0.32
+  let amplitude = 0.08
+  while high/low > 1.1
+    alterparam emf = $&amplitude
+    alterparam fin = $&ftrial
+    reset
+    let period = 1/ftrial
+    let tstop = pull_in + (2*cycles + 2)*period
+    let step = 0.01*period
+    tran $&step $&tstop
+    let divided = v(ck2p) - v(ck2n)
+    let t0 = -1
+    meas tran t0 when divided=0 rise=1 td=pull_in
+    let correct = 0
+    let k = 1
+    while t0 > 0 and k <= cycles
+      let tedge = -1
+      meas tran tedge when divided=0 rise=$&k td=t0+0.1*period
+      if tedge < 0
+        break
+      end
+      if abs(tedge - t0 - 2*k*period) < 0.5*period
+        let correct = correct + 1
+      end
+      let k = k + 1
+    end
+    let clock = v(ck1p) - v(ck1n)
+    let wave_sin = clock*sin(2*pi*time/period)
+    let wave_cos = clock*cos(2*pi*time/period)
+    let tend = pull_in + 2*cycles*period
+    meas tran sin_part integ wave_sin from=pull_in to=tend
+    meas tran cos_part integ wave_cos from=pull_in to=tend
+    let swing = 4*sqrt(sin_part^2 + cos_part^2)/(tend - pull_in)
+    echo "point clock fin=$&ftrial emf=$&amplitude correct=$&correct cycles=$&cycles swing=$&swing"
+    if correct = cycles
+      let high = amplitude
+    else
+      let low = amplitude
+    end
+    let amplitude = sqrt(low*high)
   end
 end
 

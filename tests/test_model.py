@@ -22,8 +22,16 @@ def gain(f):
     return 8.0 / math.sqrt((1 + (f / 2e9) ** 2) * (1 + (f / 6e9) ** 2))
 
 
-def clock_min(f):
+def speed_min(f):
     return 0.03 + 0.3e9 / (6e9 - f)
+
+
+def clock_min(f):
+    if f <= 3.2e9:
+        return 0.28 * (1 - f / 3.2e9)
+    if f < 4e9:
+        return 0.18 * (f - 3.2e9) / 0.8e9
+    return speed_min(f)
 
 
 def square(time, edges):
@@ -64,7 +72,7 @@ def test_limit_undoes_the_soft_limit():
 @pytest.mark.parametrize("order", [1, -1])
 def test_clock_fit_finds_the_known_curve(order):
     frequencies = [2e9, 4.5e9, 5e9, 5.5e9][::order]
-    floor, rise, limit = model.fit_clock(frequencies, [clock_min(f) for f in frequencies])
+    floor, rise, limit = model.fit_clock(frequencies, [speed_min(f) for f in frequencies])
     print(f"floor {floor:.4g} V, rise {rise:.4g} V Hz, limit {limit:.4g} Hz")
     assert floor == pytest.approx(0.03, rel=0.02)
     assert rise == pytest.approx(0.3e9, rel=0.02)
@@ -74,6 +82,40 @@ def test_clock_fit_finds_the_known_curve(order):
 def test_clock_fit_needs_three_points():
     with pytest.raises(model.BenchError):
         model.fit_clock([2e9, 5e9], [0.1, 0.3])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_fit_finds_the_known_window(order):
+    frequencies = [0.5e9, 1e9, 2e9][::order]
+    window = model.fit_lock(frequencies, [0.28 * (1 - f / 3.2e9) for f in frequencies], 3.2e9)
+    assert window == pytest.approx(0.28, rel=1e-6)
+
+
+def test_lock_fit_weighs_relative_error():
+    # Each point alone gives 0.333 and 0.25 V, and an absolute fit 0.325 V
+    assert model.fit_lock([1e9, 2e9], [0.2, 0.05], 2.5e9) == pytest.approx(0.28, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequencies", [[1e9], [1e9, 1e9], [1e9, 4e9], [1e9, 3.2e9]])
+def test_lock_fit_needs_two_frequencies_below_the_self_oscillation(frequencies):
+    with pytest.raises(model.BenchError):
+        model.fit_lock(frequencies, [0.1] * len(frequencies), 3.2e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_swing_is_the_pass_at_the_least_source(order):
+    runs = [(1e9, 0.4, 8, 0.38), (1e9, 0.15, 0, 0.145), (1e9, 0.2, 8, 0.1925),
+            (2e9, 0.08, 8, 0.105), (2e9, 0.07, 3, 0.09)][::order]
+    points = [{"fin": f, "emf": emf, "correct": correct, "cycles": 8, "swing": swing}
+              for f, emf, correct, swing in runs]
+    assert model.least_swings(points) == {1e9: 0.1925, 2e9: 0.105}
+
+
+@pytest.mark.parametrize("correct", [0, 8])
+def test_least_swing_needs_a_bracket(correct):
+    points = [{"fin": 1e9, "emf": emf, "correct": correct, "cycles": 8, "swing": emf} for emf in [0.1, 0.2]]
+    with pytest.raises(model.BenchError, match="1 GHz"):
+        model.least_swings(points)
 
 
 def test_current_fit_finds_the_known_line():
@@ -90,6 +132,7 @@ def test_parameters_from_made_up_block_runs():
     parameters = model.fit_parameters(points, points, table, 1.8)
     print(parameters)
     expected = dict(gain_dc=8.0, gain_pole1=2e9, gain_pole2=6e9, swing_dc=1.0, swing_pole=5e9,
+                    clock_window=0.28, clock_self=3.2e9, clock_knee=4e9, clock_knee_swing=0.18,
                     clock_floor=0.03, clock_rise=0.3e9, clock_limit=6e9, idd_static=2.75e-3,
                     idd_per_hz=0.1e-12, delay_nom=250e-12, delay_slope=-17e-12 / 0.05, vdd_nom=1.8)
     for name, value in expected.items():
@@ -102,6 +145,25 @@ def test_bisection_that_never_failed_is_refused():
     points = model.read_points("\n".join(kept))
     with pytest.raises(model.BenchError, match="bracket"):
         model.fit_parameters(points, points, chain_table((2e-11, 3e-11, 1e-10), (2e-11, 3e-11, 1e-10)), 1.8)
+
+
+@pytest.mark.parametrize("dropped, message", [
+    (("point self ",), "self-oscillation"),
+    (("point clock fin=4e+09 ",), "above"),
+    (("point clock fin=2e9 ",), "2.0 GHz"),
+    (("point clock fin=1e+09 ",), "two frequencies"),
+])
+def test_missing_clock_run_is_refused(dropped, message):
+    text = (CASES / "model_blocks.log").read_text()
+    points = model.read_points("\n".join(line for line in text.splitlines() if not line.startswith(dropped)))
+    table = chain_table((2e-11, 3e-11, 1e-10), (2e-11, 3e-11, 1e-10))
+    with pytest.raises(model.BenchError, match=message):
+        model.fit_parameters(points, points, table, 1.8)
+
+
+def test_garbled_self_oscillation_fails():
+    with pytest.raises(model.BenchError):
+        model.read_points("point self fself=3.2GHz\n")
 
 
 # Delays
@@ -199,7 +261,8 @@ def known_set(tmp_path):
 
 
 def analytic_vin_min(f):
-    """The curve of tests/cases/model_params.txt: gain 8 (2 and 6 GHz), limit 1 V (5 GHz)."""
+    """The curve of tests/cases/model_params.txt: gain 8 (2 and 6 GHz), limit 1 V (5 GHz), div2a as in
+    tests/cases/model_blocks.log."""
     limit = 1.0 / math.sqrt(1 + (f / 5e9) ** 2)
     ratio = clock_min(f) / limit
     return limit / gain(f) * math.atanh(ratio)
@@ -211,7 +274,7 @@ def test_model_divides_above_the_curve(tmp_path, known_set):
     assert figures["idd_ma"] == pytest.approx(2.75 + 0.3, rel=1e-6)
 
 
-@pytest.mark.parametrize("vin, fin", [(0.01, 3e9), (1.0, 6.5e9)])
+@pytest.mark.parametrize("vin, fin", [(0.01, 1e9), (1.0, 6.5e9)])
 def test_model_stops_under_the_curve(tmp_path, known_set, vin, fin):
     assert model.run_model(tmp_path, known_set, f"+vin={vin}", f"+fin={fin}")["cycles"] == 0
 
@@ -226,6 +289,14 @@ def test_model_bisections_find_the_known_curve(tmp_path, known_set):
     assert figures["fmax_model_ghz"] == pytest.approx(low * 1e-9, rel=1e-3)
     assert figures["vin_min_2ghz_mvpp"] == pytest.approx(analytic_vin_min(2e9) * 1e3, rel=1e-3)
     assert figures["idd_2ghz_ma"] == pytest.approx(2.95, rel=1e-6)
+
+
+@pytest.mark.parametrize("fin", [0.5e9, 1.5e9, 3.6e9])
+def test_model_follows_the_lock_around_the_self_oscillation(tmp_path, known_set, fin):
+    vin = analytic_vin_min(fin)
+    print(f"vin_min {vin * 1e3:.4g} mVpp at {fin * 1e-9:.3g} GHz")
+    assert model.run_model(tmp_path, known_set, f"+vin={1.02 * vin}", f"+fin={fin}")["cycles"] == 32
+    assert model.run_model(tmp_path, known_set, f"+vin={0.98 * vin}", f"+fin={fin}")["cycles"] == 0
 
 
 @pytest.mark.parametrize("case", ["model_params_unknown.txt", "model_params_garbled.txt", "no_such_file.txt"])
