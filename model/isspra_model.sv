@@ -14,21 +14,25 @@ module isspra_model #(
   output real  delay
 );
 
-  // Typical set, fitted by the model bench at tt on 2026-12-21 (div2a extracted, the other blocks
-  // as schematics)
-  real gain_dc     = 7.901;       // buffer small-signal gain, clock pp at div2a over input EMF pp
-  real gain_pole1  = 2.333e9;     // Hz
-  real gain_pole2  = 4.665e9;     // Hz
-  real swing_dc    = 1.125;       // buffer's limited output, V pp
-  real swing_pole  = 4.320e9;     // Hz
-  real clock_floor = -0.02397;    // V pp
-  real clock_rise  = 2.591e8;     // V Hz
-  real clock_limit = 5.604e9;     // div2a's speed limit, Hz
-  real idd_static  = 2.735e-3;    // A
-  real idd_per_hz  = 8.714e-14;   // A/Hz
-  real delay_nom   = 558.8e-12;   // s, input crossing to out rising
-  real delay_slope = -325.2e-12;  // s/V, within 10 ns of a supply step
-  real vdd_nom     = 1.8;         // V
+  // Typical set, fitted by the model bench in a signoff sim run at tt on 2026-12-21 (div2a extracted,
+  // the other blocks as schematics)
+  real gain_dc          = 7.901;      // buffer small-signal gain, clock pp at div2a over input EMF pp
+  real gain_pole1       = 2.333e9;    // Hz
+  real gain_pole2       = 4.665e9;    // Hz
+  real swing_dc         = 1.125;      // buffer's limited output, V pp
+  real swing_pole       = 4.320e9;    // Hz
+  real clock_window     = 0.1708;     // div2a's least clock swing as f falls to zero, V pp
+  real clock_self       = 2.745e9;    // div2a's own oscillation, referred to the input, Hz
+  real clock_knee       = 3.432e9;    // Hz
+  real clock_knee_swing = 0.07508;    // V pp
+  real clock_floor      = -0.05682;   // V pp
+  real clock_rise       = 2.912e8;    // V Hz
+  real clock_limit      = 5.627e9;    // div2a's speed limit, Hz
+  real idd_static       = 2.735e-3;   // A
+  real idd_per_hz       = 8.713e-14;  // A/Hz
+  real delay_nom        = 558.8e-12;  // s, input crossing to out rising
+  real delay_slope      = -324.9e-12; // s/V, within 10 ns of a supply step
+  real vdd_nom          = 1.8;        // V
 
   // Read a corner's set, one "name value" a line
   initial begin
@@ -50,6 +54,10 @@ module isspra_model #(
         else if (name == "gain_pole2")  gain_pole2 = value;
         else if (name == "swing_dc")    swing_dc = value;
         else if (name == "swing_pole")  swing_pole = value;
+        else if (name == "clock_window") clock_window = value;
+        else if (name == "clock_self")  clock_self = value;
+        else if (name == "clock_knee")  clock_knee = value;
+        else if (name == "clock_knee_swing") clock_knee_swing = value;
         else if (name == "clock_floor") clock_floor = value;
         else if (name == "clock_rise")  clock_rise = value;
         else if (name == "clock_limit") clock_limit = value;
@@ -73,9 +81,13 @@ module isspra_model #(
     return swing_dc / $sqrt(1.0 + (f / swing_pole) ** 2);
   endfunction
 
-  // div2a's least clock swing, unbounded at its speed limit
+  // div2a's least clock swing. Near its self-oscillation div2a runs as an oscillator locked to the
+  // clock, so the swing grows in proportion to the detuning from clock_self on either side. Past the
+  // knee the latch's speed limit sets it, unbounded at clock_limit.
   function automatic real clock_min(input real f);
     if (f >= clock_limit) return 1.0e30;
+    if (f <= clock_self) return clock_window * (1.0 - f / clock_self);
+    if (f < clock_knee) return clock_knee_swing * (f - clock_self) / (clock_knee - clock_self);
     return clock_floor + clock_rise / (clock_limit - f);
   endfunction
 
