@@ -390,11 +390,12 @@ def main():
     (folder / "top.spice").write_text("\n".join(l for l in top if not l.startswith(".include")) + "\n")
 
     # Block runs and the fit
-    buffer_points = run_deck("model_buffer", folder, header, netlist)
+    # Put the corner's supply over each deck's default, which would come after the header
+    buffer_points = run_deck("model_buffer", folder, header, netlist, {"vdd": vdd})
     common = [p["cm"] for p in select(buffer_points, "buffer") if p["vin"] < 0.1 and p["fin"] == 2e9]
     if len(common) != 1:
         raise BenchError("the buffer run gave no common mode at 2.0 GHz")
-    stage_points = run_deck("model_stage", folder, header, netlist, {"cm": common[0]})
+    stage_points = run_deck("model_stage", folder, header, netlist, {"cm": common[0], "vdd": vdd})
     chain_table = np.loadtxt(folder / "chain_step.txt", skiprows=1)
     parameters = fit_parameters(buffer_points, stage_points, chain_table, vdd)
     write_parameters(folder / "model_params.txt", parameters)
@@ -408,7 +409,7 @@ def main():
             raise BenchError(f"the model printed no {name}")
 
     # The whole circuit
-    fmax = circuit_fmax(run_deck("model_whole", folder, header, netlist))
+    fmax = circuit_fmax(run_deck("model_whole", folder, header, netlist, {"vdd": vdd}))
     error = abs(figures["fmax_model_ghz"] - fmax * 1e-9) / (fmax * 1e-9) * 100.0
 
     print(f"fmax_circuit_ghz = {fmax * 1e-9:.6g}")
