@@ -175,4 +175,8 @@ The counter's timing is closed at a 4 ns clk_div period (1.0 GHz in). Note that 
 Real-number model
 -----------------
 
-model/isspra_model.sv has real inputs vin (differential EMF, Vpp), fin (Hz) and vdd (V), and gives out, the supply current idd (A) and the delay from input to out (s). Its parameter DIVIDE sets the division, and PARAMS names a file of one corner's parameters (one name and value a line). With no file it takes its typical defaults.
+model/isspra_model.sv has real inputs vin (differential EMF, Vpp), fin (Hz) and vdd (V), and gives out, the supply current idd (A) and the delay from input to out (s). out toggles every DIVIDE/(2 fin) while vin lies above the sensitivity curve at fin, and it stops low below it, as the transistors stop dividing. The parameter DIVIDE sets the division (4 for Isspra), and PARAMS names a file of one corner's parameters, one name and value a line. With no file the model takes its typical set.
+
+The sensitivity curve is div2a's least clock swing divided by what the buffer gives at f. The buffer is a small-signal gain with two poles, limited to a swing that has one pole of its own, so the clock swing is swing_max tanh(vin gain / swing_max). div2a's least clock swing falls in proportion to the detuning from its own oscillation (clock_self), rises again above it to a knee, and past the knee follows clock_floor + clock_rise / (clock_limit - f), which is unbounded at the latch's speed limit. The supply current is idd_static + idd_per_hz fin, and the delay is delay_nom + delay_slope (vdd - vdd_nom).
+
+The model bench (benches/model.py) fits every parameter at the corner under test from block runs. The buffer is driven from 50 ohm and loaded by div2a, div2a is driven through the buffer's own load resistors and loaded by div2b and the converter, and the delays are read before and after a 50 mV supply step. It then finds the model's highest frequency that divides at 200 mVpp in Icarus and compares it with a bisection of fin on the whole circuit. The whole circuit's own highest frequency is never a parameter. The model's figures are in the table of figures (rows on the model). To refit the model at a corner, run `signoff sim signoff/isspra.toml model --corner CORNER` and pass the model_params.txt that it writes in its run folder as PARAMS.
