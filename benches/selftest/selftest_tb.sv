@@ -83,6 +83,14 @@ module selftest_tb;
     end
   endtask
 
+  task automatic expect_result(input logic want_pass, input logic want_fail, input logic want_timeout,
+                              input logic want_overflow);
+    expect_bit("pass", pass, want_pass);
+    expect_bit("fail", fail, want_fail);
+    expect_bit("timeout", timeout, want_timeout);
+    expect_bit("overflow", overflow, want_overflow);
+  endtask
+
   task automatic end_case();
     if (wrong == 0) begin
       $display("%s: right (count %0d)", case_name, count);
@@ -147,10 +155,7 @@ module selftest_tb;
   endtask
 
   task automatic expect_pass(input int wanted);
-    expect_bit("pass", pass, 1'b1);
-    expect_bit("fail", fail, 1'b0);
-    expect_bit("timeout", timeout, 1'b0);
-    expect_bit("overflow", overflow, 1'b0);
+    expect_result(1'b1, 1'b0, 1'b0, 1'b0);
     expect_count(wanted - 1, wanted + 1);
   endtask
 
@@ -166,10 +171,7 @@ module selftest_tb;
 
   task automatic expect_reset_values();
     expect_bit("busy", busy, 1'b0);
-    expect_bit("pass", pass, 1'b0);
-    expect_bit("fail", fail, 1'b0);
-    expect_bit("timeout", timeout, 1'b0);
-    expect_bit("overflow", overflow, 1'b0);
+    expect_result(1'b0, 1'b0, 1'b0, 1'b0);
     expect_count(0, 0);
   endtask
 
@@ -216,20 +218,14 @@ module selftest_tb;
     begin_case("stopped prescaler");
     drive(0.5e9, VIN_STOPPED, 1'b0);
     run(800);
-    expect_bit("pass", pass, 1'b0);
-    expect_bit("fail", fail, 1'b1);
-    expect_bit("timeout", timeout, 1'b1);
-    expect_bit("overflow", overflow, 1'b0);
+    expect_result(1'b0, 1'b1, 1'b1, 1'b0);
     expect_count(0, 0);
     end_case();
 
     begin_case("divide by 2");
     drive(0.5e9, VIN_RUNNING, 1'b1);
     run(800);
-    expect_bit("pass", pass, 1'b0);
-    expect_bit("fail", fail, 1'b1);
-    expect_bit("timeout", timeout, 1'b0);
-    expect_bit("overflow", overflow, 1'b0);
+    expect_result(1'b0, 1'b1, 1'b0, 1'b0);
     expect_count(1599, 1601);
     end_case();
 
@@ -239,10 +235,7 @@ module selftest_tb;
     begin_case("free-running divider");
     drive(1.53e9, VIN_RUNNING, 1'b1);
     run(800);
-    expect_bit("pass", pass, 1'b0);
-    expect_bit("fail", fail, 1'b1);
-    expect_bit("timeout", timeout, 1'b0);
-    expect_bit("overflow", overflow, 1'b1);
+    expect_result(1'b0, 1'b1, 1'b0, 1'b1);
     expect_count(4095, 4095);
     run(4095);
     expect_bit("pass with expected at full scale", pass, 1'b0);
