@@ -152,7 +152,7 @@ echo "point self fself=$&fself"
 alterparam kick = 0
 
 * Least clock swing at 1.0 GHz and a quarter above the self-oscillation, bisected on a log scale
-* from 20 to 320 mV. Near the self-oscillation div2a pulls in slowly, so these runs wait 5 ns before
+* from 20 mV to 1.28 V. Near the self-oscillation div2a pulls in slowly, so these runs wait 5 ns before
 * counting, as the sensitivity bench does.
 foreach target 1e9 0
   let ftrial = $target
@@ -160,8 +160,8 @@ foreach target 1e9 0
     let ftrial = 1.25*fself
   end
   let low = 0.02
-  let high = 0.32
-  let amplitude = 0.08
+  let high = 1.28
+  let amplitude = 0.16
   while high/low > 1.1
     alterparam emf = $&amplitude
     alterparam fin = $&ftrial
