@@ -210,6 +210,17 @@ Stage runs voided by a missing edge
 Speed lost to extraction
    The first drawing to the settled sizes gave each output net 21.6 to 23.1 fF of extracted wiring capacitance, against the 6 and 12 fF wire loads that the schematic had. A Magic extraction of the device strips with their own bars alone gives about 12.5 fF an output, so the trunks and jumpers of the channel between the latches carried the other 9 to 10 fF. About 5.5 fF couples the two outputs of a latch, 1.4 fF of it inside the cross-coupled pair. Spacing the complementary gate bars 1.0 um apart and the jumpers 0.8 um apart took only 0.5 fF off each output and grew the area by 20% (1582 to 1905 um2), so it was not kept. Moving the trunks of each latch's inner nodes (the clock pair's two drains and the tail node) to the latch's outer side narrowed the channel from 13.5 to 9.9 um and brought the outputs to 20.6 to 21.9 fF, and that drawing is kept. In the stage bench at ss_hot with 200 mVpp, the schematic without wire loads divides at 3, 4 and 5 GHz, while the extracted div2a divides up to 3.75 GHz and gives no correct cycle at 4 GHz. At tt the extracted div2a still divides at 5 GHz. The 2.0 GHz row keeps a margin of 1.75 GHz at ss_hot.
 
+Real-number model
+-----------------
+
+The entries of this section come from runs of the model bench with `signoff sim`, one corner at a time, with div2a extracted and the other blocks as schematics, and from the sensitivity bench swept from 0.3 to 6 GHz at tt and ss_hot (`make datasheet-runs`).
+
+Sensitivity curve wrong below the self-oscillation
+   The first curve took div2a's least clock swing as a floor plus a term that grows without bound at its speed limit, fitted at 2.0 GHz and at the highest frequency of three source swings. It met the fmax comparison within 1% at every corner, but it fell monotonically with f, so below 3 GHz it read up to seven times under the transistors at tt and went negative at ss_hot below 1.4 GHz. div2a alone showed that its least swing falls in proportion to the detuning from its own oscillation, as an oscillator locked to the clock does (182, 130, 82 and 32 mV at 0.5, 1.0, 1.5 and 2.0 GHz at ss_hot). Three forms were tried against the sensitivity sweep. A 1/f slew term was worst by 1.59 at tt and 1.72 at ss_hot. A lock line below the self-oscillation joined to the speed term by a maximum was worst by 1.90 at tt near 3 GHz. A lock line, a straight rise to a knee a quarter above the self-oscillation and the speed term past it was worst by 1.59 at tt (2.5 GHz, where the whole circuit needs more swing than div2a alone) and 1.25 at ss_hot, and it is kept. It costs one free-running run and two more bisections of div2a, about 5 to 6 CPU minutes a corner in all.
+
+Block runs at the typical supply
+   The model's decks include the corner's header first and set their own default supply after it, and ngspice takes the last definition, so every block run of the model bench ran at 1.8 V whatever the corner. The bench now writes the corner's supply over each deck's default. At ss_hot the whole circuit's highest frequency at 200 mVpp then moved from 3.92 to 3.88 GHz, and the model still agreed within 0.6%.
+
 Self-test counter
 -----------------
 
