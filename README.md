@@ -16,7 +16,7 @@ Isspra is a divide-by-4 clock prescaler for the PLL feedback path of a SKY130 mi
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone on 2026-12-20 (both configurations of `make test`). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 76fff29 on 2026-12-21 (both configurations of `make test`). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,14 +28,38 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone on 
 | Supply current at 2.0 GHz into 50 fF | at most 4.2 | 2.90 | mA | tt | 2.90 | 2.90 | met |
 | Replica-bias loop phase margin | at least 55 | 94.4 | deg | ss_hot | 94.4 | 99.2 | met |
 | Start-up from a supply ramp | at most 2000 | 193 | ns | ss_hot | 122 | 193 | met |
+| Highest divide frequency at 200 mVpp, model against transistors | at most 10 | 0.65 | % | ss_cold | 0.08 | 0.65 | met |
+| Supply current of the model at 2.0 GHz, every corner (project row) | at most 4.2 | 3.36 | mA | ff_cold | 2.59 | 3.36 | met |
+| Self-test bench on the model, cases gone wrong | 0 | 0 | | Icarus | 0 | 0 | met |
+| Self-test outputs unknown after reset | 0 | 0 | | Icarus | 0 | 0 | met |
+| Counter's clock period closed by the flow | at most 4 | 4 | ns | slow and fast | 4 | 4 | met |
+| Derate on cells and nets in the flow | at least 5 | 5 | % | slow and fast | 5 | 5 | met |
+| Worst setup slack of the routed counter | at least 0 | 0.413 | ns | slow and fast | 0.413 | 0.413 | met |
+| Worst hold slack of the routed counter | at least 0 | 0.090 | ns | slow and fast | 0.090 | 0.090 | met |
+| Routing, antenna and DRC violations of the routed counter | 0 | 0 | | | 0 | 0 | met |
 | div2a alone between the buffer and div2b, 100 output cycles (analog configuration) | 100 | 100 | | every corner, 0.5 and 2.0 GHz, 200 mVpp and 1 Vpp | 100 | 100 | met |
 | Supply-induced jitter over the CMOS reference (project row) | at most 0.33 | 0.459 | | ss_hot, 10 MHz tone | 0.290 | 0.459 | missed, pending |
 | Correct division at 2.6 GHz (stretch) | 100 | 100 | | tt | 100 | 100 | met |
 | Additive phase noise at 1 MHz, an estimate from .noise (stretch) | at most -135 | -133.3 | dBc/Hz | tt | -133.3 | -133.3 | missed |
 
-The drawn div2a passes DRC in KLayout and Magic and matches its schematic in LVS. It covers 1608 um2 (38.1 by 42.3 um), and each of its four latch outputs carries 20.6 to 21.9 fF of wiring in its Magic extraction. Both planted faults are caught: the replica amplifier's inputs exchanged fails the swing row, and a cross-coupled drain wired to the wrong output fails LVS.
+The drawn div2a passes DRC in KLayout and Magic and matches its schematic in LVS. It covers 1608 um2 (38.1 by 42.3 um), and each of its four latch outputs carries 20.6 to 21.9 fF of wiring in its Magic extraction.
 
-The rows of the model, the self-test logic and its flow have no bench yet. They stand on the pending list (signoff/pending) with the datasheet, the remaining planted faults and the figures that miss a budget of the architecture. Stretch rows gate nothing.
+The planted faults are caught as follows. The replica amplifier's inputs exchanged fails the swing row. The replica load drawn at half its length fails the swing row. A cross-coupled drain wired to the wrong output fails LVS. The counter window one reference period short fails the self-test bench (9 cases go wrong). The replica fault has a second entry on the model's supply current, which shows that the fault moves a figure of the model. There the model's current at 2.0 GHz rises from 2.91 to 4.10 mA at tt and from 3.36 to 5.20 mA at ff_cold, over the 4.2 mA limit. But at ss_hot and ss_cold the faulty bias stops div2a from dividing at any clock swing, the model bench can't fit its curve and exits with an error, and signoff does not count that entry as caught. It stays on the pending list as a listed miss.
+
+Stretch rows gate nothing. The pending list (signoff/pending) holds the supply_jitter row, the fault entry above, the budgets of the architecture that are still missed, and the divide-by-8 path of later work.
+
+### Model, self-test and flow
+
+The real-number model (model/isspra_model.sv) fits its parameters at each corner from block runs of the buffer and div2a and then bisects its highest frequency at 200 mVpp in Icarus. The model bench compares that with a bisection of the whole circuit in the same run.
+
+| Corner | Whole circuit (GHz) | Model (GHz) | Error (%) | Model sensitivity at 2.0 GHz (mVpp) | Transistors, four mismatch samples (mVpp) | Model current at 2.0 GHz (mA) |
+|---|---|---|---|---|---|---|
+| tt | 5.00 | 4.99 | 0.10 | 8.5 | 8.2 to 11.3 | 2.91 |
+| ss_hot | 3.88 | 3.85 | 0.64 | 7.0 | 6.7 to 8.2 | 2.69 |
+| ss_cold | 5.05 | 5.01 | 0.65 | 4.3 | 3.6 to 5.1 | 2.59 |
+| ff_cold | 6.13 | 6.13 | 0.08 | 10.1 | 9.8 to 11.3 | 3.36 |
+
+The self-test counter (rtl/isspra_selftest.sv) passed its self-checking bench on the model in Icarus (11 cases, among them 0.5, 0.75 and 1.0 GHz, a stopped prescaler, a divide-by-2 output, a free-running divider that would wrap a 12-bit counter, and a reset in the middle of a window) and its reset test. flow/run.sh took it through OpenROAD-flow-scripts on sky130hd with a 4 ns clock on clk_div, at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, and it was routed with no violation. The datasheet tells you how to use the counter.
 
 ### Supply-induced jitter
 
@@ -109,19 +133,22 @@ Draw div2a, run the unit tests, sign off both configurations over every corner a
 
 ## Run time
 
-Each figure is the wall time of one run in the sign-off run above, while eight single-threaded ngspice runs shared the eight cores, so it is close to the run's CPU time. The estimate is the architecture's figure for one run.
+Each figure is the wall time of one run in the sign-off run above, while eight runs shared the eight cores, so it is close to the run's CPU time. The estimate is the architecture's figure for one run. The flow runs OpenROAD on two cores.
 
 | Bench | Runs | Estimate a run | tt | ss_hot | ss_cold | ff_cold | All runs |
 |---|---|---|---|---|---|---|---|
-| divide | 26 | 72 s | 64 to 100 s | 63 to 76 s | 67 to 77 s | 69 to 76 s | 31.7 min |
-| sensitivity | 16 | 90 s | 139 to 149 s | 144 to 152 s | 157 to 159 s | 148 to 155 s | 40.3 min |
-| duty | 24 | 18 s | 31 to 34 s | 29 to 31 s | 34 to 36 s | 33 to 35 s | 13.1 min |
-| startup | 4 | 240 s | 139 s | 145 s | 143 s | 146 s | 9.5 min |
-| swing | 4 | 60 s | 118 s | 121 s | 127 s | 123 s | 8.2 min |
-| loop | 4 | 6 s | 2 s | 1 s | 2 s | 2 s | 0.1 min |
-| noise | 1 | 12 s | 47 s | | | | 0.8 min |
-| supply_jitter | 8 | 120 s | 102 to 213 s | 101 to 228 s | 114 to 244 s | 122 to 255 s | 23.0 min |
-| stage (div2a alone) | 16 | 30 s | 38 to 46 s | 39 to 47 s | 36 to 44 s | 37 to 41 s | 10.8 min |
-| Total | 103 | | | | | | 137.5 min |
+| divide | 26 | 72 s | 92 to 102 s | 73 to 95 s | 64 to 85 s | 61 to 67 s | 35.2 min |
+| sensitivity | 16 | 90 s | 144 to 149 s | 132 to 155 s | 164 to 168 s | 155 to 163 s | 40.9 min |
+| duty | 24 | 18 s | 20 to 25 s | 17 to 19 s | 19 s | 19 to 21 s | 7.9 min |
+| startup | 4 | 240 s | 104 s | 96 s | 112 s | 97 s | 6.8 min |
+| swing | 4 | 60 s | 84 s | 75 s | 77 s | 76 s | 5.2 min |
+| loop | 4 | 6 s | 1 s | 1 s | 1 s | 1 s | 0.1 min |
+| noise | 1 | 12 s | 39 s | | | | 0.7 min |
+| supply_jitter | 8 | 120 s | 125 to 241 s | 111 to 234 s | 114 to 226 s | 120 to 228 s | 23.3 min |
+| model | 4 | 240 s | 321 s | 312 s | 333 s | 350 s | 21.9 min |
+| selftest | 1 | | 1 s | | | | 0.0 min |
+| flow | 1 | 300 s | 201 s | | | | 3.4 min |
+| stage (div2a alone) | 16 | 30 s | | | | | 12.8 min (42 to 54 s a run) |
+| Total | 109 | | | | | | 158.2 min |
 
-supply_jitter takes twice as long at 1 MHz as at 10 MHz, because its window spans a whole tone period. The planted faults add a swing run at each corner (112 s in all) and an LVS run. The whole of `.ci/run` on a clean clone, package installs included, took 21 min 51 s of wall time on 8 cores on 2026-12-20. On a 2-core machine the same work would take about 75 minutes.
+supply_jitter takes twice as long at 1 MHz as at 10 MHz, because its window spans a whole tone period. The planted faults took 727 s of wall time on top: the swing bench at every corner twice, the model bench at every corner, and the self-test bench. The whole of `.ci/run` on a clean clone, package installs included, took 34 min 43 s of wall time on 8 cores on 2026-12-21, over the 30-minute aim, and 189 CPU minutes. On a 2-core machine the same work would take about 95 minutes.
