@@ -44,9 +44,9 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 
 The drawn div2a passes DRC in KLayout and Magic and matches its schematic in LVS. It covers 1608 um2 (38.1 by 42.3 um), and each of its four latch outputs carries 20.6 to 21.9 fF of wiring in its Magic extraction.
 
-The planted faults are caught as follows. The replica amplifier's inputs exchanged fails the swing row. The replica load drawn at half its length fails the swing row. A cross-coupled drain wired to the wrong output fails LVS. The counter window one reference period short fails the self-test bench (9 cases go wrong). The replica fault has a second entry on the model's supply current, which shows that the fault moves a figure of the model. There the model's current at 2.0 GHz rises from 2.91 to 4.10 mA at tt and from 3.36 to 5.20 mA at ff_cold, over the 4.2 mA limit. But at ss_hot and ss_cold the faulty bias stops div2a from dividing at any clock swing, the model bench can't fit its curve and exits with an error, and signoff does not count that entry as caught. It stays on the pending list as a listed miss.
+The planted faults are caught as follows. The replica amplifier's inputs exchanged fails the swing row. The replica load drawn at half its length fails the swing row. A cross-coupled drain wired to the wrong output fails LVS. The counter window one reference period short fails the self-test bench (9 cases go wrong). The replica fault has a second entry on the model's supply current, which shows that the fault moves a figure of the model. There the model's current at 2.0 GHz rises from 2.91 to 4.10 mA at tt and from 3.36 to 5.20 mA at ff_cold, over the 4.2 mA limit. But at ss_hot and ss_cold the faulty bias stops div2a from dividing at 1.0 GHz at any clock swing up to 1.2 V, the model bench can't fit its curve and exits with an error, and signoff does not count that entry as caught. It stays on the pending list as a listed miss.
 
-Stretch rows gate nothing. The pending list (signoff/pending) holds the supply_jitter row, the fault entry above, the budgets of the architecture that are still missed, and the divide-by-8 path of later work.
+Stretch rows gate nothing. The pending list (signoff/pending) holds the supply_jitter row, the fault entry above, the blocks still simulated as schematics, the budgets of the architecture that are still missed, the stretch phase-noise row and the divide-by-8 path of later work.
 
 ### Model, self-test and flow
 
