@@ -6,7 +6,8 @@ CROSSING_CORNERS := ff_hot_low,ss_hot_rclow,ss_cold_rclow,ff_cold_rchigh,ff_hot_
 LAYOUT_CONFIG := signoff/isspra_div2a.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-PLOT_PYTHON ?= build/plotenv/bin/python
+PLOT_ENV ?= /tmp/isspra-plotenv
+PLOT_PYTHON ?= $(PLOT_ENV)/bin/python
 JOBS ?= $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -65,10 +66,10 @@ RUN ?= the last sign-off run
 datasheet: layout-png $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plots.py build/datasheet build/signoff doc "$(RUN)"
 
-# Plotting environment, kept under build
-build/plotenv/bin/python:
-	$(PYTHON) -m venv build/plotenv
-	build/plotenv/bin/pip install -q matplotlib
+# Plotting environment, kept outside the checkout
+$(PLOT_ENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install -q matplotlib
 
 pending:
 	@echo "Open items (signoff/pending):"

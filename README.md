@@ -114,7 +114,7 @@ Draw div2a, run the unit tests, sign off both configurations over every corner a
 | `make datasheet-runs` | the datasheet's sweeps (sensitivity from 0.3 to 6 GHz at tt and ss_hot, supply current against frequency, the model at tt and ss_hot) |
 | `make datasheet` | the datasheet's plots and table of figures, from those sweeps and the last sign-off run in build/signoff (name that run with RUN="...") |
 
-`make datasheet` makes a Python environment in build/plotenv and installs matplotlib into it from PyPI.
+`make datasheet` makes a Python environment outside the checkout (/tmp/isspra-plotenv, or PLOT_ENV) and installs matplotlib into it from PyPI.
 
 ## Contents
 
