@@ -15,7 +15,7 @@ simulate() {
   local top=$1 figure=$2 line
 
   echo "compiling $top"
-  if ! iverilog -g2012 -o "$top.vvp" -s "$top" "${sources[@]}" "$benches/$top.sv" >"$top.compile.log" 2>&1; then
+  if ! iverilog -g2012 -I "$benches" -o "$top.vvp" -s "$top" "${sources[@]}" "$benches/$top.sv" >"$top.compile.log" 2>&1; then
     cat "$top.compile.log"
     echo "$top: compile failed"
     return 1
