@@ -213,10 +213,10 @@ Speed lost to extraction
 Real-number model
 -----------------
 
-The entries of this section come from runs of the model bench with `signoff sim`, one corner at a time, with div2a extracted and the other blocks as schematics, and from the sensitivity bench swept from 0.3 to 6 GHz at tt and ss_hot (`make datasheet-runs`).
+The entries of this section come from runs of the model bench with `signoff sim`, one corner at a time, with div2a extracted and the other blocks as schematics, and from the sensitivity bench swept from 0.3 to 6 GHz at tt and ss_hot (`make datasheet-runs`). The model runs that tried the three curves below ran every corner at 1.8 V, before the supply fault of the next entry was found. The sensitivity sweep ran at each corner's own supply.
 
 Sensitivity curve wrong below the self-oscillation
-   The first curve took div2a's least clock swing as a floor plus a term that grows without bound at its speed limit, fitted at 2.0 GHz and at the highest frequency of three source swings. It met the fmax comparison within 1% at every corner, but it fell monotonically with f, so below 3 GHz it read up to seven times under the transistors at tt and went negative at ss_hot below 1.4 GHz. div2a alone showed that its least swing falls in proportion to the detuning from its own oscillation, as an oscillator locked to the clock does (182, 130, 82 and 32 mV at 0.5, 1.0, 1.5 and 2.0 GHz at ss_hot). Three forms were tried against the sensitivity sweep. A 1/f slew term was worst by 1.59 at tt and 1.72 at ss_hot. A lock line below the self-oscillation joined to the speed term by a maximum was worst by 1.90 at tt near 3 GHz. A lock line, a straight rise to a knee a quarter above the self-oscillation and the speed term past it was worst by 1.59 at tt (2.5 GHz, where the whole circuit needs more swing than div2a alone) and 1.25 at ss_hot, and it is kept. It costs one free-running run and two more bisections of div2a, about 5 to 6 CPU minutes a corner in all.
+   The first curve took div2a's least clock swing as a floor plus a term that grows without bound at its speed limit, fitted at 2.0 GHz and at the highest frequency of three source swings. It met the fmax comparison within 1% at every corner, but it fell monotonically with f, so below 3 GHz it read up to seven times under the transistors at tt and went negative at ss_hot below 1.4 GHz. div2a alone showed that its least swing falls in proportion to the detuning from its own oscillation, as an oscillator locked to the clock does (182, 130, 82 and 32 mV at 0.5, 1.0, 1.5 and 2.0 GHz at ss_hot). Three forms were tried against the sensitivity sweep. A 1/f slew term was worst by 1.59 at tt and 1.72 at ss_hot. A lock line below the self-oscillation joined to the speed term by a maximum was worst by 1.90 at tt near 3 GHz. A lock line, a straight rise to a knee a quarter above the self-oscillation and the speed term past it was worst by 1.59 at tt (2.5 GHz, where the whole circuit needs more swing than div2a alone) and 1.25 at ss_hot, and it is kept. Fitted at each corner's own supply by the present bench (`make datasheet-runs` of 2026-12-21), it is worst by 1.57 at tt, again at 2.5 GHz, and 1.18 at ss_hot, so the aim of a factor of 1.5 is still missed at that one point. It costs one free-running run and two more bisections of div2a, about 5 to 6 CPU minutes a corner in all.
 
 Block runs at the typical supply
    The model's decks include the corner's header first and set their own default supply after it, and ngspice takes the last definition, so every block run of the model bench ran at 1.8 V whatever the corner. The bench now writes the corner's supply over each deck's default. At ss_hot the whole circuit's highest frequency at 200 mVpp then moved from 3.92 to 3.88 GHz, and the model still agreed within 0.7%.
