@@ -222,7 +222,7 @@ Block runs at the typical supply
    The model's decks include the corner's header first and set their own default supply after it, and ngspice takes the last definition, so every block run of the model bench ran at 1.8 V whatever the corner. The bench now writes the corner's supply over each deck's default. At ss_hot the whole circuit's highest frequency at 200 mVpp then moved from 3.92 to 3.88 GHz, and the model still agreed within 0.7%.
 
 Unknown parameters read silently
-   The model's first parameter reader matched names with a `case` on strings. Icarus 13 compiles such a `case` wrongly and matches nothing, so a parameter file with a misspelt name was read without an error and the typical value stayed. The reader now compares names in an if and else chain and stops on any name it does not know, which a unit test checks.
+   The model's first parameter reader matched names with a `case` on strings. Icarus 13 compiles such a `case` wrongly (vvp reports an operand width mismatch) and takes no branch, so the reader neither set a known parameter nor stopped on an unknown one, and the typical values stayed. The reader now compares names in an if and else chain and stops on any name it does not know, which a unit test checks.
 
 Model bench voided under the replica fault
    In the first CI run with the model bench, the planted fault that halves the replica load ran the model bench at every corner, and three of the four runs stopped with "div2a never divided at 1 GHz". The bisections of div2a's least swing at 1.0 GHz and at the knee then reached only 320 mV, while the faulty bias needs more than 290 mV at tt. They now reach 1.28 V, and the bench fits the faulty circuit at tt (4.10 mA at 2.0 GHz) and ff_cold (5.20 mA). At ss_hot and ss_cold div2a still does not divide at 1.0 GHz with 1.2 V of clock, so no curve can be fitted there and the fault's entry on the model's current stays a listed miss (sign-off run of 2026-12-21).
