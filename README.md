@@ -151,4 +151,4 @@ Each figure is the wall time of one run in the sign-off run above, while eight r
 | stage (div2a alone) | 16 | 30 s | | | | | 12.8 min (42 to 54 s a run) |
 | Total | 109 | | | | | | 158.2 min |
 
-supply_jitter takes twice as long at 1 MHz as at 10 MHz, because its window spans a whole tone period. The planted faults took 727 s of wall time on top: the swing bench at every corner twice, the model bench at every corner, and the self-test bench. The whole of `.ci/run` on a clean clone, package installs included, took 34 min 43 s of wall time on 8 cores on 2026-12-21, over the 30-minute aim, and 189 CPU minutes. On a 2-core machine the same work would take about 95 minutes.
+supply_jitter takes twice as long at 1 MHz as at 10 MHz, because its window spans a whole tone period. The planted faults took 727 s of wall time on top: the swing bench at every corner twice, the model bench at every corner, and the self-test bench. The whole of `.ci/run` on a clean clone, package installs included, took 34 min 43 s of wall time on 8 cores on 2026-12-21, over the 30-minute aim, and 189 CPU minutes. On a 2-core machine the same work would take about 95 minutes. A second run of `.ci/run` on a clean clone of commit 8f890ca, after the self-test benches were tidied, gave the same figures in 36 min 12 s.
