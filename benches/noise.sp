@@ -18,7 +18,7 @@ rsn sn inn 50
 iiref iref 0 50u
 
 * Running circuit, for the edge slopes
-xdut vdd 0 inp inn iref out isspra_top
+xdut vdd 0 inp inn iref 0 out isspra_top
 cload out 0 50f
 
 * Static copies, each stage held where its output crosses and loaded by its next stage

@@ -18,7 +18,7 @@ rsn sn inn 50
 iiref iref 0 50u
 
 * Device under test
-xdut vdd 0 inp inn iref out isspra_top
+xdut vdd 0 inp inn iref 0 out isspra_top
 cload out 0 50f
 
 .control

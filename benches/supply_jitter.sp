@@ -26,7 +26,7 @@ rsn sn inn 50
 iiref iref 0 50u
 
 * Prescaler
-xdut vdd 0 inp inn iref out isspra_top
+xdut vdd 0 inp inn iref 0 out isspra_top
 cload out 0 50f
 
 * Reference clock, squared on a clean supply

@@ -6,7 +6,7 @@
 .include isspra_d2s.spice
 .include isspra_bias.spice
 
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 
 * Clock path
 xinbuf vdd vss inp inn vbn ck1p ck1n isspra_inbuf

@@ -1,5 +1,5 @@
 * Divide-by-2 stand-in, twice the right output rate
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 vout out vss pulse(0 {vdd} {1.3/fin} 20p 20p {1/fin-20p} {2/fin})
 rsupply vdd vss 3.6k
 * Divider nets that the duty bench kicks

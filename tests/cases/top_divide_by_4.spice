@@ -1,5 +1,5 @@
 * Ideal divide-by-4 stand-in
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 vout out vss pulse(0 {vdd} {1.3/fin} 20p 20p {2/fin-20p} {4/fin})
 rsupply vdd vss 1.8k
 * Pin terminations

@@ -1,5 +1,5 @@
 * Divide-by-4 stand-in with a 40% duty cycle at the half-supply crossing
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 vout out vss pulse(0 {vdd} {1.3/fin} 20p 20p {1.6/fin-20p} {4/fin})
 rsupply vdd vss 1.8k
 * Divider nets that the duty bench kicks

@@ -1,5 +1,5 @@
 * Divide-by-4 stand-in with a 60% duty cycle at the half-supply crossing
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 vout out vss pulse(0 {vdd} {1.3/fin} 20p 20p {2.4/fin-20p} {4/fin})
 rsupply vdd vss 900
 * Divider nets that the duty bench kicks

@@ -1,5 +1,5 @@
 * Stand-in whose duty cycle creeps up by about two points every 100 ns
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 bout out vss v = {vdd} * (sin(2*pi*fin/4*time) > 0.25 - 0.6*time/1u ? 1 : 0)
 rsupply vdd vss 1.8k
 * Divider nets that the duty bench kicks

@@ -1,5 +1,5 @@
 * Divide-by-4 stand-in with one runt pulse in a low phase before the 30th edge after the settle time at 2 GHz
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 vout out runt pulse(0 {vdd} {1.3/fin} 20p 20p {2/fin-20p} {4/fin})
 vrunt runt vss pulse(0 {vdd} {159.8/fin} 20p 20p {0.5/fin} 1)
 rsupply vdd vss 1.8k

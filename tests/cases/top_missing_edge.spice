@@ -1,5 +1,5 @@
 * Divide-by-4 stand-in that drops the 50th output pulse after the settle time at 2 GHz
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 vout out gap pulse(0 {vdd} {1.3/fin} 20p 20p {2/fin-20p} {4/fin})
 vgap gap vss pulse(0 {-vdd} {240.3/fin} 20p 20p {3.3/fin} 1)
 rsupply vdd vss 1.8k

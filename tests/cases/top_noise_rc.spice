@@ -48,7 +48,7 @@ ca an vss 100f
 rout out vss 1k
 .ends isspra_d2s
 
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 xinbuf vdd vss inp inn vbn ck1p ck1n isspra_inbuf
 xdiv2a vdd vss vbn ck1p ck1n ck2p ck2n isspra_div2a
 xdiv2b vdd vss vbn ck2p ck2n q2p q2n isspra_div2b

@@ -1,6 +1,6 @@
 * Start-up stand-in: the replica swing steps to 400 mV at a set time and settles with a set time constant
 .param swing_start=1.2u swing_tau=50n
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 vstep step vss pwl(0 0 {swing_start} 0 {swing_start+1p} 0.4)
 rstep step swing 1k
 cstep swing vss {swing_tau/1k}

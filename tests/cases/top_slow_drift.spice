@@ -1,5 +1,5 @@
 * Stand-in whose output period is 1% long, so its edges drift out of the window
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 vout out vss pulse(0 {vdd} {1.3/fin} 20p 20p {2/fin-20p} {4.04/fin})
 rsupply vdd vss 1.8k
 * Pin terminations

@@ -1,5 +1,5 @@
 * Stopped stand-in, its output parked at mid-rail
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 rhigh vdd out 20k
 rlow out vss 10k
 * Divider nets that the duty bench kicks

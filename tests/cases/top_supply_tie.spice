@@ -4,7 +4,7 @@
 * Edges at k*4/fin + tie*sin(2*pi*ftone*t) + rate*t, cut off after stop seconds
 .func edges(tie, stop, rate) { (time < stop) ? tanh(20*sin(2*pi*fin/4*(time - tie*sin(2*pi*ftone*time) - rate*time))) : -1 }
 
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 * A 100 ps dip at glitch adds one rising edge while out is high
 bout out vss v = {vdd/2}*(1 + edges(tie_top, stop_top, rate_top)) - {vdd}*((time > glitch) ? ((time < glitch + 100p) ? 1 : 0) : 0)
 * Divider outputs and bias that the bench probes

@@ -5,7 +5,7 @@
 .param bm_tail_track=0.52 bm_tail_hold=0.50 bs_tail_track=0.47 bs_tail_hold=0.49
 .param replica_start=0.4 replica_end=0.4
 
-.subckt isspra_top vdd vss inp inn iref out
+.subckt isspra_top vdd vss inp inn iref div8 out
 xdiv2a vdd vss ck2p ck2n standin_div2a
 xdiv2b vdd vss q2p q2n standin_div2b
 xbias vdd vss vbn standin_bias
