@@ -11,7 +11,7 @@ PLOT_PYTHON ?= $(PLOT_ENV)/bin/python
 JOBS ?= $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff pending clean layout layout-png crossings datasheet datasheet-runs flow selftest
+.PHONY: sim test unit signoff pending clean layout layout-png crossings d2s-delay datasheet datasheet-runs flow selftest
 
 # Divide bench at typical, 2.0 GHz and 200 mVpp
 sim:
@@ -52,6 +52,10 @@ crossings: layout
 	signoff sim $(CROSSINGS) loop stage divide --corner $(CROSSING_CORNERS) --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/clock -j $(JOBS)
 	signoff sim $(CROSSINGS) swing startup idle --corner $(CROSSING_CORNERS) --out build/crossings/bias -j $(JOBS)
 	signoff sim $(CROSSINGS) duty --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings/converter -j $(JOBS)
+
+# Converter delay at the four corners in both modes, outside CI (results in doc/datasheet.rst)
+d2s-delay: layout
+	signoff sim $(CROSSINGS) d2s_delay --corner tt,ss_hot,ss_cold,ff_cold --at ratio=4,8 --out build/d2s_delay -j $(JOBS)
 
 # Datasheet sweeps, outside CI (the plots also read the last sign-off run)
 SWEEP_FIN := 0.3e9,0.5e9,1e9,1.5e9,2e9,2.5e9,3e9,3.5e9,4e9,4.5e9,5e9,5.5e9,6e9
