@@ -60,6 +60,8 @@ datasheet-runs: layout
 	signoff sim $(CONFIG) sensitivity --corner tt,ss_hot --at fin=$(SWEEP_FIN) --samples 0 --out build/datasheet/sensitivity -j $(JOBS)
 	signoff sim $(CONFIG) divide --corner tt --at fin=$(CURRENT_FIN) --at vin=0.2 --out build/datasheet/current -j $(JOBS)
 	signoff sim $(CONFIG) model --corner tt,ss_hot --out build/datasheet/model -j $(JOBS)
+	signoff sim $(CONFIG) model_current --corner tt --out build/datasheet/model_current -j $(JOBS)
+	signoff sim $(CONFIG) mode_change --corner tt --out build/datasheet/mode_change -j $(JOBS)
 
 # Datasheet plots and table from the sweeps and the last sign-off run, named by RUN
 RUN ?= the last sign-off run

@@ -17,8 +17,8 @@ FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|no such command|
                    r"undefined parameter|singular matrix|cannot recover|fatal|^\s*error(?!: measure)", re.I)
 CELLS = ["isspra_inbuf", "isspra_div2a", "isspra_div2b", "isspra_d2s", "isspra_bias"]
 PARAMETERS = ["gain_dc", "gain_pole1", "gain_pole2", "swing_dc", "swing_pole", "clock_window",
-              "clock_self", "clock_knee", "clock_knee_swing", "clock_floor", "clock_rise", "clock_limit",
-              "idd_static", "idd_per_hz", "delay_nom", "delay_slope", "vdd_nom"]
+              "clock_least", "clock_self", "clock_knee", "clock_knee_swing", "clock_floor", "clock_rise",
+              "clock_limit", "delay_nom", "delay_slope", "vdd_nom"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -158,15 +158,24 @@ def fit_clock(frequencies, swings):
 
 
 def fit_lock(frequencies, swings, natural):
-    """div2a's least swing below its self-oscillation, window (1 - f/natural), weighted for relative error."""
+    """div2a's least swing below its self-oscillation, sqrt(least^2 + (window (1 - f/natural))^2),
+    weighted for relative error: (window, least)."""
     detuning = 1.0 - np.asarray(frequencies, float) / natural
     swing = np.asarray(swings, float)
     if len(set(detuning)) < 2:
         raise BenchError("the lock fit needs two frequencies")
     if np.any(detuning <= 0):
         raise BenchError("the lock fit takes frequencies below the self-oscillation only")
-    ratio = detuning / swing
-    return float(np.sum(ratio) / np.sum(ratio ** 2))
+
+    # Linear in the squares; a floor that comes out negative is dropped and the window fitted alone
+    design = np.column_stack([np.ones_like(swing), detuning ** 2]) / swing[:, None] ** 2
+    (least_squared, window_squared), *_ = np.linalg.lstsq(design, np.ones_like(swing), rcond=None)
+    if least_squared < 0:
+        ratio = detuning ** 2 / swing ** 2
+        least_squared, window_squared = 0.0, float(np.sum(ratio) / np.sum(ratio ** 2))
+    if window_squared <= 0:
+        raise BenchError("the lock fit gave no window")
+    return math.sqrt(window_squared), math.sqrt(least_squared)
 
 
 def least_swings(points):
@@ -181,14 +190,6 @@ def least_swings(points):
             raise BenchError(f"div2a divided at every clock swing at {frequency * 1e-9:.4g} GHz")
         least[frequency] = min(passed, key=lambda p: p["emf"])["swing"]
     return least
-
-
-def fit_current(frequencies, currents):
-    """Supply current as a line in f: (static, per_hz)."""
-    if len(set(frequencies)) < 2:
-        raise BenchError("the current fit needs two frequencies")
-    per_hz, static = np.polyfit(np.asarray(frequencies, float), np.asarray(currents, float), 1)
-    return static, per_hz
 
 
 # Delays
@@ -262,15 +263,17 @@ def fit_parameters(buffer_points, stage_points, chain_table, vdd):
     if 2e9 not in least:
         raise BenchError("the 2.0 GHz bisection is missing")
 
-    # Below the self-oscillation div2a must stay locked to the clock
+    # Below the self-oscillation div2a must stay locked to the clock, from a floor at the self-oscillation
     below = [f for f in least if f < natural]
-    parameters["clock_window"] = fit_lock(below, [least[f] for f in below], natural)
-    parameters["clock_self"] = natural
+    window, lowest = fit_lock(below, [least[f] for f in below], natural)
+    parameters.update(clock_window=window, clock_least=lowest, clock_self=natural)
 
     # Above it the lock holds up to the knee, a quarter above the self-oscillation
     knee = [f for f in least if abs(f / (1.25 * natural) - 1.0) < 1e-3]
     if len(knee) != 1:
         raise BenchError("no bisection above div2a's self-oscillation")
+    if least[knee[0]] <= lowest:
+        raise BenchError("div2a needs less clock at the knee than at its self-oscillation")
     parameters.update(clock_knee=knee[0], clock_knee_swing=least[knee[0]])
 
     # Past the knee the speed limit: the knee and each level's fastest pass
@@ -286,17 +289,11 @@ def fit_parameters(buffer_points, stage_points, chain_table, vdd):
     floor, rise, limit = fit_clock(frequencies, swings)
     parameters.update(clock_floor=floor, clock_rise=rise, clock_limit=limit)
 
-    # Supply current: the buffer at 200 mVpp beside the chain's line in f
+    # Delay runs
     step = select(buffer_points, "buffer_step")
     chain = select(stage_points, "chain_step")
     if len(step) != 1 or len(chain) != 1:
         raise BenchError("a delay run is missing")
-    clock = [p for p in select(stage_points, "clock") if p["fin"] == 2e9 and p["correct"] == p["cycles"]]
-    runs = clock + [p for p in select(stage_points, "speed") if p["correct"] == p["cycles"]]
-    static, per_hz = fit_current([p["fin"] for p in runs] + [chain[0]["fin"]],
-                                 [-p["idd"] for p in runs] + [-chain[0]["idd"]])
-    parameters["idd_static"] = static - step[0]["idd"]
-    parameters["idd_per_hz"] = per_hz
 
     # Delay before and after the supply step
     buffer_before = phase_delay(step[0]["sin_before"], step[0]["cos_before"], step[0]["fin"])
@@ -404,7 +401,7 @@ def main():
 
     # The model in Icarus
     figures = run_model(folder, folder / "model_params.txt")
-    for name in ["fmax_model_ghz", "vin_min_2ghz_mvpp", "idd_2ghz_ma"]:
+    for name in ["fmax_model_ghz", "vin_min_2ghz_mvpp"]:
         if name not in figures:
             raise BenchError(f"the model printed no {name}")
 
@@ -415,7 +412,6 @@ def main():
     print(f"fmax_circuit_ghz = {fmax * 1e-9:.6g}")
     print(f"fmax_model_ghz = {figures['fmax_model_ghz']:.6g}")
     print(f"fmax_error_pct = {error:.6g}")
-    print(f"idd_2ghz_ma = {figures['idd_2ghz_ma']:.6g}")
     print(f"vin_min_2ghz_mvpp = {figures['vin_min_2ghz_mvpp']:.6g}")
 
 

@@ -42,12 +42,14 @@ let ftrial = 0
 let period = 0
 let fself = 0
 
-* Least clock swing at 2.0 GHz, bisected on a log scale from 4 mV to 1.6 V
+* Least clock swing at 2.0 GHz, bisected on a log scale from 4 mV to 1.6 V. The least swings are
+* bisected to 3%, because the model's floor at the self-oscillation is the small difference of the
+* squares of the swings at 1.0 and 2.0 GHz.
 let low = 0.004
 let high = 1.6
 let amplitude = high
 let bracketed = 0
-while high/low > 1.1
+while high/low > 1.03
   alterparam emf = $&amplitude
   alterparam fin = 2e9
   reset
@@ -162,7 +164,7 @@ foreach target 1e9 0
   let low = 0.02
   let high = 1.28
   let amplitude = 0.16
-  while high/low > 1.1
+  while high/low > 1.03
     alterparam emf = $&amplitude
     alterparam fin = $&ftrial
     reset

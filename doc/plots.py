@@ -1,6 +1,7 @@
 """Datasheet plots and figure table"""
 
 import csv
+import math
 import re
 import statistics
 import subprocess
@@ -96,6 +97,32 @@ def read_table(path):
 SOURCES = {"model": "model", "selftest": "logic, on the model", "flow": "routed counter",
            "stage": "div2a extracted, alone"}
 
+# Step of the bisection behind a row's figure, in its unit: the sensitivity bench bisects to 2 mVpp, and
+# the model bench's bisection of the whole circuit stops at 50 MHz, about 1% of its highest frequency.
+RESOLUTION = {"sensitivity": 2.0, "model_agreement": 1.0}
+
+
+def figure_text(value, resolution=None):
+    """A figure to three significant digits at most, and no finer than its resolution."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"not a figure: {value}")
+    if value.is_integer():
+        return str(int(value))
+    decimals = 2 - math.floor(math.log10(abs(value)))
+    if resolution:
+        decimals = min(decimals, -math.floor(math.log10(resolution)))
+    rounded = round(value, decimals)
+    return f"{rounded:.{max(decimals, 0)}f}"
+
+
+def cell_text(text, resolution=None):
+    """A table cell as figure_text, or unchanged where it holds no number."""
+    try:
+        return figure_text(text, resolution)
+    except ValueError:
+        return text
+
 
 def row_names(config):
     """Map each row's words (about) to its name, through the configuration's includes."""
@@ -126,35 +153,42 @@ def figure_table(runs, run):
             name = names.get(row["Row"])
             if name is None:
                 raise ValueError(f"{config} has no row about '{row['Row']}'")
+            resolution = RESOLUTION.get(name)
             typical = ""
             if name in values:
                 _, typ, _ = summarise(values[name])
-                typical = "" if typ is None else f"{typ:.4g}"
+                typical = "" if typ is None else figure_text(typ, resolution)
             source = SOURCES.get(name.split("_")[0],
                                  "transistors, div2a extracted, other blocks schematic")
-            lines += [f"   * - {row['Row']}", f"     - {row['Least']}", f"     - {typical}",
-                      f"     - {row['Greatest']}", f"     - {row['Unit']}", f"     - {row['Limit']}",
-                      f"     - {source}", f"     - {row['Status']}"]
+            lines += [f"   * - {row['Row']}", f"     - {cell_text(row['Least'], resolution)}",
+                      f"     - {typical}", f"     - {cell_text(row['Greatest'], resolution)}",
+                      f"     - {row['Unit']}", f"     - {row['Limit']}", f"     - {source}",
+                      f"     - {row['Status']}"]
     return lines
 
 
-def model_parameters(sweeps, corner):
-    """Return the parameter file that the model bench fitted at a corner."""
-    path = Path(sweeps) / "model" / "spec" / "model" / corner / "model_params.txt"
+def model_parameters(sweeps, corner, bench="model"):
+    """Return the parameter file that the model bench (or model_current) fitted at a corner."""
+    name = "model_params.txt" if bench == "model" else f"{bench}_params.txt"
+    path = Path(sweeps) / bench / "spec" / bench / corner / name
     if not path.is_file():
-        raise FileNotFoundError(f"no model parameters at {corner}: {path}")
+        raise FileNotFoundError(f"no {bench} parameters at {corner}: {path}")
     return path
 
 
-def model_curve(parameters, frequencies):
-    """Run the model in Icarus and return its sensitivity (mVpp) and current (mA) at each f."""
+def model_curve(parameters, frequencies, div8=0):
+    """Run the model in Icarus on one or more parameter files, later over earlier, and return its
+    sensitivity (mVpp) and current (mA) at each f."""
+    if isinstance(parameters, (str, Path)):
+        parameters = [parameters]
+    names = " ".join(str(Path(path).resolve()) for path in parameters)
     work = Path(tempfile.mkdtemp(prefix="isspra_curve_"))
     bench = work / "curve_tb.sv"
     bench.write_text(
         "module curve_tb;\n"
         "  real vin = 0.0, fin = 1.0e9, vdd = 1.8, idd, delay;\n"
-        "  logic out;\n"
-        f'  isspra_model #(.PARAMS("{Path(parameters).resolve()}")) dut(.vin, .fin, .vdd, .out, .idd, .delay);\n'
+        f"  logic div8 = 1'b{div8}, out;\n"
+        f'  isspra_model #(.PARAMS("{names}")) dut(.vin, .fin, .vdd, .div8, .out, .idd, .delay);\n'
         "  initial begin\n"
         "    #1;\n"
         + "".join(f"    fin = {f:.6e}; #1; $display(\"curve %e %e %e\", fin, "
@@ -168,6 +202,66 @@ def model_curve(parameters, frequencies):
     if len(curve) != len(frequencies):
         raise ValueError(f"the model printed {len(curve)} of {len(frequencies)} points")
     return [(float(f), 1e3 * float(v), 1e3 * float(i)) for f, v, i in curve]
+
+
+def mode_change_file(sweeps):
+    """Return the waveform file that the mode_change bench wrote at tt."""
+    paths = sorted((Path(sweeps) / "mode_change" / "spec" / "mode_change").glob("tt*/mode_change.txt"))
+    if len(paths) != 1:
+        raise FileNotFoundError(f"expected one mode_change.txt of a tt run under {sweeps}, found {len(paths)}")
+    return paths[0]
+
+
+def read_mode_change(path):
+    """Return time, div8 and out from ngspice wrdata columns: time, v(div8), time, v(out)."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            if rows:
+                raise ValueError(f"{path}: can't read the line {line}")
+            continue
+        if len(numbers) != 4:
+            raise ValueError(f"{path}: expected four columns, found {len(numbers)}")
+        if numbers[0] != numbers[2]:
+            raise ValueError(f"{path}: the two time columns differ at {numbers[0]:g} s")
+        rows.append(numbers)
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds no waveform")
+    time, div8, _, out = (list(column) for column in zip(*rows))
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise ValueError(f"{path}: time does not rise")
+    return time, div8, out
+
+
+def crossing_times(time, wave, level, direction):
+    """Times at which a wave crosses a level, rising (1) or falling (-1), interpolated."""
+    times = []
+    for k in range(1, len(time)):
+        before, after = wave[k - 1] - level, wave[k] - level
+        if (direction > 0 and before < 0 <= after) or (direction < 0 and before >= 0 > after):
+            times.append(time[k - 1] + before / (before - after) * (time[k] - time[k - 1]))
+    return times
+
+
+def mode_changes(time, div8, out, before, after):
+    """The first change of div8 each way, as (title, time, div8, out) from before ahead of the change to
+    after it, with time in ns from div8's crossing of half its swing."""
+    level = 0.5 * (min(div8) + max(div8))
+    windows = []
+    for direction, title in [(1, "divide-by-4 to divide-by-8"), (-1, "divide-by-8 to divide-by-4")]:
+        changes = crossing_times(time, div8, level, direction)
+        if not changes:
+            raise ValueError(f"div8 never changes for {title}")
+        start, stop = changes[0] - before, changes[0] + after
+        inside = [k for k, t in enumerate(time) if start <= t <= stop]
+        windows.append((title, [(time[k] - changes[0]) * 1e9 for k in inside],
+                        [div8[k] for k in inside], [out[k] for k in inside]))
+    return windows
 
 
 def write_table(datasheet, lines):
@@ -229,9 +323,10 @@ def main(sweeps, signoff, out, run):
                     for corner, parameters, figures in bench_runs(sweeps / "current", "divide"))
     axes.plot([f / 1e9 for f, _ in points], [i for _, i in points], "o", color="C0",
               label="tt, transistors")
-    curve = model_curve(model_parameters(sweeps, "tt"), [f for f in frequencies if f <= 3.0e9])
-    axes.plot([f / 1e9 for f, _, _ in curve], [i for _, _, i in curve], "-", color="C0",
-              label="tt, model")
+    sets = [model_parameters(sweeps, "tt"), model_parameters(sweeps, "tt", "model_current")]
+    for div8, line, label in [(0, "-", "tt, model, divide-by-4"), (1, "--", "tt, model, divide-by-8")]:
+        curve = model_curve(sets, [f for f in frequencies if f <= 3.0e9], div8)
+        axes.plot([f / 1e9 for f, _, _ in curve], [i for _, _, i in curve], line, color="C0", label=label)
     axes.axhline(4.2, color="grey", linestyle=":", label="specification at 2.0 GHz")
     axes.set_xlabel("Input frequency (GHz)")
     axes.set_ylabel("Supply current (mA)")
@@ -239,6 +334,22 @@ def main(sweeps, signoff, out, run):
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "isspra_supply_current.png", dpi=100)
+
+    # One change of mode each way
+    print("plotting the mode change")
+    windows = mode_changes(*read_mode_change(mode_change_file(sweeps)), before=4e-9, after=16e-9)
+    figure, axes = plot.subplots(2, 2, figsize=(8, 4), sharex="col", sharey="row")
+    for column, (title, time, div8, output) in enumerate(windows):
+        axes[0][column].plot(time, div8, color="C1")
+        axes[1][column].plot(time, output, color="C0")
+        axes[0][column].set_title(title, fontsize=9)
+        axes[1][column].set_xlabel("Time from the change of div8 (ns)")
+        for row in (0, 1):
+            axes[row][column].grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("div8 (V)")
+    axes[1][0].set_ylabel("out (V)")
+    figure.tight_layout()
+    figure.savefig(out / "isspra_mode_change.png", dpi=100)
 
     # Duty cycle by corner, every mismatch sample
     print("plotting the duty cycle")

@@ -15,16 +15,19 @@ module isspra_model_bench;
   real  vin;
   real  fin;
   real  vdd = 1.8;
+  logic div8 = 1'b0;
   logic out;
   real  idd;
   real  delay;
 
   isspra_model #(.DIVIDE(4), .PARAMS(`MODEL_PARAMS)) dut (
-    .vin(vin), .fin(fin), .vdd(vdd), .out(out), .idd(idd), .delay(delay)
+    .vin(vin), .fin(fin), .vdd(vdd), .div8(div8), .out(out), .idd(idd), .delay(delay)
   );
 
-  // Count correct output cycles at one input, as the divide bench does
-  task automatic count_cycles(input real amplitude, input real frequency, output int correct);
+  // Count correct output cycles at one input and ratio, as the divide bench does. At divide-by-8 the
+  // count waits three periods of q3 more, for the select.
+  task automatic count_cycles(input real amplitude, input real frequency, output int correct,
+                              input int ratio = 4);
     real period;
     real t0;
     real edge_time;
@@ -32,9 +35,10 @@ module isspra_model_bench;
 
     vin = amplitude;
     fin = frequency;
+    div8 = ratio == 8;
     period = 1.0e12 / frequency;
     correct = 0;
-    #(8 * period);
+    #((ratio == 8 ? 32 : 8) * period);
     fork
       begin
         @(posedge out);
@@ -42,10 +46,10 @@ module isspra_model_bench;
         for (k = 1; k <= CYCLES; k++) begin
           @(posedge out);
           edge_time = $realtime;
-          if ($abs(edge_time - t0 - 4 * k * period) < 0.5 * period) correct++;
+          if ($abs(edge_time - t0 - ratio * k * period) < 0.5 * period) correct++;
         end
       end
-      #((4 * CYCLES + 12) * period);
+      #((ratio * CYCLES + 3 * ratio) * period);
     join_any
     disable fork;
     vin = 0.0;
@@ -59,13 +63,16 @@ module isspra_model_bench;
   real low;
   real high;
   int  correct;
+  int  ratio;
   real frequency;
   real amplitude;
 
   initial begin
-    // Check one point when asked
+    // Check one point when asked, at divide-by-4 unless +div8=1
     if ($value$plusargs("vin=%g", amplitude) && $value$plusargs("fin=%g", frequency)) begin
-      count_cycles(amplitude, frequency, correct);
+      if (!$value$plusargs("div8=%d", ratio)) ratio = 0;
+      ratio = ratio != 0 ? 8 : 4;
+      count_cycles(amplitude, frequency, correct, ratio);
       fin = frequency;
       #1;
       $display("cycles = %0d", correct);
@@ -100,11 +107,6 @@ module isspra_model_bench;
       else low = 0.5 * (low + high);
     end
     $display("vin_min_2ghz_mvpp = %.6g", high * 1.0e3);
-
-    // Supply current at 2.0 GHz
-    fin = 2.0e9;
-    #1;
-    $display("idd_2ghz_ma = %.6g", idd * 1.0e3);
     $finish;
   end
 

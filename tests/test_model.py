@@ -28,9 +28,9 @@ def speed_min(f):
 
 def clock_min(f):
     if f <= 3.2e9:
-        return 0.28 * (1 - f / 3.2e9)
+        return math.hypot(0.05, 0.28 * (1 - f / 3.2e9))
     if f < 4e9:
-        return 0.18 * (f - 3.2e9) / 0.8e9
+        return math.sqrt(0.05 ** 2 + (0.18 ** 2 - 0.05 ** 2) * ((f - 3.2e9) / 0.8e9) ** 2)
     return speed_min(f)
 
 
@@ -85,15 +85,22 @@ def test_clock_fit_needs_three_points():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_lock_fit_finds_the_known_window(order):
+@pytest.mark.parametrize("least", [0.0, 0.04])
+def test_lock_fit_finds_the_known_window_and_floor(order, least):
     frequencies = [0.5e9, 1e9, 2e9][::order]
-    window = model.fit_lock(frequencies, [0.28 * (1 - f / 3.2e9) for f in frequencies], 3.2e9)
+    swings = [math.hypot(least, 0.28 * (1 - f / 3.2e9)) for f in frequencies]
+    window, floor = model.fit_lock(frequencies, swings, 3.2e9)
+    print(f"window {window:.4g} V, floor {floor:.4g} V")
     assert window == pytest.approx(0.28, rel=1e-6)
+    assert floor == pytest.approx(least, abs=1e-6)
 
 
-def test_lock_fit_weighs_relative_error():
-    # Each point alone gives 0.333 and 0.25 V, and an absolute fit 0.325 V
-    assert model.fit_lock([1e9, 2e9], [0.2, 0.05], 2.5e9) == pytest.approx(0.28, rel=1e-6)
+def test_lock_fit_drops_a_negative_floor():
+    # The squares give a floor of -0.0042 V^2, so the window is fitted alone, weighted for relative error
+    window, floor = model.fit_lock([1e9, 1.5e9], [0.15, 0.05], 2e9)
+    ratio = [0.25 / 0.15 ** 2, 0.0625 / 0.05 ** 2]
+    assert floor == 0.0
+    assert window == pytest.approx(math.sqrt(sum(ratio) / sum(r * r for r in ratio)), rel=1e-9)
 
 
 @pytest.mark.parametrize("frequencies", [[1e9], [1e9, 1e9], [1e9, 4e9], [1e9, 3.2e9]])
@@ -118,23 +125,16 @@ def test_least_swing_needs_a_bracket(correct):
         model.least_swings(points)
 
 
-def test_current_fit_finds_the_known_line():
-    static, per_hz = model.fit_current([5e9, 2e9, 3e9], [2.0e-3 + 0.1e-12 * f for f in [5e9, 2e9, 3e9]])
-    assert static == pytest.approx(2.0e-3, rel=1e-6)
-    assert per_hz == pytest.approx(0.1e-12, rel=1e-6)
-    with pytest.raises(model.BenchError):
-        model.fit_current([2e9, 2e9], [1e-3, 2e-3])
-
-
 def test_parameters_from_made_up_block_runs():
     points = model.read_points((CASES / "model_blocks.log").read_text())
     table = chain_table((20e-12, 30e-12, 100e-12), (18e-12, 27e-12, 90e-12))
     parameters = model.fit_parameters(points, points, table, 1.8)
     print(parameters)
     expected = dict(gain_dc=8.0, gain_pole1=2e9, gain_pole2=6e9, swing_dc=1.0, swing_pole=5e9,
-                    clock_window=0.28, clock_self=3.2e9, clock_knee=4e9, clock_knee_swing=0.18,
-                    clock_floor=0.03, clock_rise=0.3e9, clock_limit=6e9, idd_static=2.75e-3,
-                    idd_per_hz=0.1e-12, delay_nom=250e-12, delay_slope=-17e-12 / 0.05, vdd_nom=1.8)
+                    clock_window=0.28, clock_least=0.05, clock_self=3.2e9, clock_knee=4e9,
+                    clock_knee_swing=0.18, clock_floor=0.03, clock_rise=0.3e9, clock_limit=6e9,
+                    delay_nom=250e-12, delay_slope=-17e-12 / 0.05, vdd_nom=1.8)
+    assert set(parameters) == set(model.PARAMETERS)
     for name, value in expected.items():
         assert parameters[name] == pytest.approx(value, rel=0.03), name
 
@@ -268,10 +268,21 @@ def analytic_vin_min(f):
     return limit / gain(f) * math.atanh(ratio)
 
 
-def test_model_divides_above_the_curve(tmp_path, known_set):
-    figures = model.run_model(tmp_path, known_set, "+vin=0.2", "+fin=3e9")
+@pytest.mark.parametrize("flag, current", [(0, 2.75 + 0.3), (1, 2.8 + 0.45)])
+def test_model_divides_above_the_curve_in_each_mode(tmp_path, known_set, flag, current):
+    figures = model.run_model(tmp_path, known_set, "+vin=0.2", "+fin=3e9", f"+div8={flag}")
     assert figures["cycles"] == 32
-    assert figures["idd_ma"] == pytest.approx(2.75 + 0.3, rel=1e-6)
+    assert figures["idd_ma"] == pytest.approx(current, rel=1e-6)
+
+
+def test_later_set_overrides_an_earlier_one(tmp_path, known_set):
+    current = tmp_path / "current.txt"
+    current.write_text("idd_static 1e-3\nidd_per_hz 0\n")
+    figures = model.run_model(tmp_path, f"{known_set} {current}", "+vin=0.2", "+fin=3e9")
+    assert figures["cycles"] == 32
+    assert figures["idd_ma"] == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(model.BenchError):
+        model.run_model(tmp_path, f"{known_set} {tmp_path / 'no_such_file.txt'}", "+vin=0.2", "+fin=3e9")
 
 
 @pytest.mark.parametrize("vin, fin", [(0.01, 1e9), (1.0, 6.5e9)])
@@ -288,10 +299,9 @@ def test_model_bisections_find_the_known_curve(tmp_path, known_set):
     print(figures, low)
     assert figures["fmax_model_ghz"] == pytest.approx(low * 1e-9, rel=1e-3)
     assert figures["vin_min_2ghz_mvpp"] == pytest.approx(analytic_vin_min(2e9) * 1e3, rel=1e-3)
-    assert figures["idd_2ghz_ma"] == pytest.approx(2.95, rel=1e-6)
 
 
-@pytest.mark.parametrize("fin", [0.5e9, 1.5e9, 3.6e9])
+@pytest.mark.parametrize("fin", [0.5e9, 1.5e9, 3.2e9, 3.6e9])
 def test_model_follows_the_lock_around_the_self_oscillation(tmp_path, known_set, fin):
     vin = analytic_vin_min(fin)
     print(f"vin_min {vin * 1e3:.4g} mVpp at {fin * 1e-9:.3g} GHz")
@@ -304,6 +314,54 @@ def test_bad_parameter_file_fails(tmp_path, case):
     path = CASES / case
     with pytest.raises(model.BenchError):
         model.run_model(tmp_path, path)
+
+
+# Changes of mode
+
+def mode_changes(model_source, tmp_path):
+    """Run the mode change bench; per change of div8, the out pulses from the last edge before it to
+    the next change, and the input periods from the change to the edge after which every pulse takes
+    the new ratio's half period."""
+    binary = tmp_path / "mode_change.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model_source),
+                    str(CASES / "model_mode_change_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    period = 500.0
+    edges = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("edge ")]
+    changes = [(float(line.split()[1]), line.split()[2] == "1") for line in result.stdout.splitlines()
+               if line.startswith("change ")]
+    assert len(changes) == 16 and len(edges) > 200
+    found = []
+    for index, (time, high) in enumerate(changes):
+        end = changes[index + 1][0] if index + 1 < len(changes) else edges[-1] + 1.0
+        before = max(e for e in edges if e < time)
+        span = [e for e in edges if before <= e < end]
+        pulses = np.diff(span)
+        half = (4.0 if high else 2.0) * period
+        steady = len(pulses)
+        while steady > 0 and abs(pulses[steady - 1] - half) < 1.0:
+            steady -= 1
+        settle = (span[steady] - time) / period
+        found.append((high, pulses, settle))
+    return found
+
+
+def test_mode_changes_at_an_edge_where_out_keeps_its_level(tmp_path):
+    for high, pulses, settle in mode_changes(ROOT / "model" / "isspra_model.sv", tmp_path):
+        wrong = [p for p in pulses if min(abs(p - 1000.0), abs(p - 2000.0)) > 1.0]
+        print(f"to divide-by-{8 if high else 4}: settled after {settle:.3g} input periods, pulses {set(pulses)}")
+        assert not wrong
+        assert 0 < settle <= 24
+
+
+def test_select_clocked_on_the_rising_edge_is_caught(tmp_path):
+    source = (ROOT / "model" / "isspra_model.sv").read_text()
+    old = "if (q3) held = div8;\n        else    sel = held;"
+    assert old in source
+    swapped = tmp_path / "isspra_model.sv"
+    swapped.write_text(source.replace(old, "if (!q3) held = div8;\n        else     sel = held;"))
+    pulses = np.concatenate([p for _, p, _ in mode_changes(swapped, tmp_path)])
+    assert any(min(abs(p - 1000.0), abs(p - 2000.0)) > 1.0 for p in pulses)
 
 
 def test_model_bench_compiles_with_the_default_set(tmp_path):

@@ -90,3 +90,85 @@ def test_a_datasheet_without_markers_fails(tmp_path):
     datasheet.write_text("Head\n\nTail\n")
     with pytest.raises(ValueError):
         plots.write_table(datasheet, ["new table"])
+
+
+# Figures to the digits their runs support
+
+@pytest.mark.parametrize("value, resolution, text", [
+    (3.5547, None, "3.55"), (52.214, None, "52.2"), (2.8997, None, "2.90"), (0.083755, None, "0.0838"),
+    (-133.26, None, "-133"), (1234.5, None, "1230"), (100.0, None, "100"), (0.0, None, "0"),
+    (3.5547, 2.0, "4"), (11.328, 2.0, "11"), (0.65308, 1.0, "1"), (0.413, 0.001, "0.413"),
+])
+def test_figures_are_rounded_to_what_their_runs_support(value, resolution, text):
+    assert plots.figure_text(value, resolution) == text
+
+
+def test_a_cell_without_a_number_is_kept():
+    assert plots.cell_text("") == ""
+    assert plots.cell_text("n/a") == "n/a"
+    assert plots.cell_text("470.88") == "471"
+    with pytest.raises(ValueError):
+        plots.figure_text(float("nan"))
+
+
+# Mode change waveform
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_mode_changes_are_found_each_way():
+    time, div8, out = plots.read_mode_change(CASES / "mode_change_wrdata.txt")
+    windows = plots.mode_changes(time, div8, out, before=4e-9, after=16e-9)
+    assert [title for title, *_ in windows] == ["divide-by-4 to divide-by-8", "divide-by-8 to divide-by-4"]
+    for (title, window, levels, output), (low, high) in zip(windows, [(0.0, 1.8), (1.8, 0.0)]):
+        print(f"{title}: {window[0]:.3g} to {window[-1]:.3g} ns, {len(window)} points")
+        assert -4.001 <= window[0] < -3.0 and 15.0 < window[-1] <= 16.001
+        assert levels[0] == low and levels[-1] == high
+        assert [v for t, v in zip(window, levels) if abs(t) < 1e-9] == [0.9]
+        assert max(output) == 1.8 and min(output) == 0.0
+
+
+def test_mode_change_file_is_found_in_its_run_folder(tmp_path):
+    folder = tmp_path / "mode_change" / "spec" / "mode_change" / "tt"
+    folder.mkdir(parents=True)
+    with pytest.raises(FileNotFoundError):
+        plots.mode_change_file(tmp_path)
+    (folder / "mode_change.txt").write_text("0 0 0 0\n")
+    assert plots.mode_change_file(tmp_path) == folder / "mode_change.txt"
+
+
+@pytest.mark.parametrize("damage", ["three columns", "times differ", "text inside", "empty", "time falls"])
+def test_a_garbled_mode_change_file_fails(tmp_path, damage):
+    lines = (CASES / "mode_change_wrdata.txt").read_text().splitlines()
+    if damage == "three columns":
+        lines[5] = " ".join(lines[5].split()[:3])
+    elif damage == "times differ":
+        fields = lines[5].split()
+        lines[5] = " ".join([fields[0], fields[1], "9e-9", fields[3]])
+    elif damage == "text inside":
+        lines[5] = "Error: no such vector v(div8)"
+    elif damage == "empty":
+        lines = lines[:1]
+    else:
+        lines[5], lines[6] = lines[6], lines[5]
+    path = tmp_path / "mode_change.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        plots.read_mode_change(path)
+
+
+def test_a_mode_that_never_changes_back_fails():
+    time, div8, out = plots.read_mode_change(CASES / "mode_change_wrdata.txt")
+    held = [max(level, 0.0) if t < 20e-9 else 1.8 for t, level in zip(time, div8)]
+    with pytest.raises(ValueError, match="divide-by-8 to divide-by-4"):
+        plots.mode_changes(time, held, out, before=4e-9, after=16e-9)
+
+
+@pytest.mark.parametrize("div8, current", [(0, 2.75 + 0.2), (1, 1.0 + 0.6)])
+def test_model_curve_reads_both_sets_in_each_mode(tmp_path, div8, current):
+    extra = tmp_path / "model_current_params.txt"
+    extra.write_text("idd_static_div8 1e-3\nidd_per_hz_div8 3e-13\n")
+    [(frequency, vin_min, idd)] = plots.model_curve([CASES / "model_params.txt", extra], [2e9], div8)
+    assert frequency == 2e9
+    assert 1 < vin_min < 200
+    assert idd == pytest.approx(current, rel=1e-6)

@@ -63,6 +63,15 @@ def test_wrapping_counter_fails(project):
     assert "free-running divider: WRONG" in result.stdout
 
 
+def test_model_that_ignores_div8_fails(project):
+    edit(project / "model" / "isspra_model.sv", "if (q3) held = div8;", "if (q3) held = 1'b0;")
+    result, figures = run(project)
+    assert result.returncode == 0
+    assert figures["failures"] == 3
+    for case in ["pass at 0.5 GHz, divide by 8", "pass at 1.0 GHz, divide by 8", "mode change mid-window"]:
+        assert f"{case}: WRONG" in result.stdout
+
+
 def test_synchronous_reset_leaves_unknowns(project):
     edit(project / RTL, "always_ff @(posedge clk_div or negedge div_rst_n)", "always_ff @(posedge clk_div)")
     result, figures = run(project)

@@ -23,7 +23,9 @@ module reset_tb;
   real  idd;
   real  delay;
 
-  isspra_model model (.vin(vin), .fin(fin), .vdd(vdd), .out(clk_div), .idd(idd), .delay(delay));
+  isspra_model model (
+    .vin(vin), .fin(fin), .vdd(vdd), .div8(1'b0), .out(clk_div), .idd(idd), .delay(delay)
+  );
 
   // Device under test
   `include "selftest_dut.svh"

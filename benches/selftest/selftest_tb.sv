@@ -24,6 +24,7 @@ module selftest_tb;
   real  vin = 0.0;
   real  fin = 0.5e9;
   real  vdd = 1.8;
+  logic div8 = 1'b0;
   logic halve = 1'b0;
   logic out_by_4;
   logic out_by_2;
@@ -34,11 +35,11 @@ module selftest_tb;
   real  delay_by_2;
 
   isspra_model #(.DIVIDE(4)) model_by_4 (
-    .vin(vin), .fin(fin), .vdd(vdd), .out(out_by_4), .idd(idd_by_4), .delay(delay_by_4)
+    .vin(vin), .fin(fin), .vdd(vdd), .div8(div8), .out(out_by_4), .idd(idd_by_4), .delay(delay_by_4)
   );
 
   isspra_model #(.DIVIDE(2)) model_by_2 (
-    .vin(vin), .fin(fin), .vdd(vdd), .out(out_by_2), .idd(idd_by_2), .delay(delay_by_2)
+    .vin(vin), .fin(fin), .vdd(vdd), .div8(1'b0), .out(out_by_2), .idd(idd_by_2), .delay(delay_by_2)
   );
 
   assign clk_div = halve ? out_by_2 : out_by_4;
@@ -87,15 +88,17 @@ module selftest_tb;
     end
   endtask
 
-  // Set the input and check that the model gives the divided clock the case needs
-  task automatic drive(input real frequency, input real amplitude, input logic by_2);
+  // Set the input and ratio (2, 4 or 8) and check that the model gives the divided clock the case
+  // needs. The wait of three reference periods covers the model's change of mode.
+  task automatic drive(input real frequency, input real amplitude, input int ratio);
     real first;
     real period;
     real wanted;
 
     fin = frequency;
     vin = amplitude;
-    halve = by_2;
+    halve = ratio == 2;
+    div8 = ratio == 8;
     repeat (3) @(negedge clk_ref);
 
     if (amplitude == VIN_STOPPED) begin
@@ -113,7 +116,7 @@ module selftest_tb;
 
     @(posedge clk_div) first = $realtime;
     @(posedge clk_div) period = $realtime - first;
-    wanted = 1.0e12 * (by_2 ? 2 : 4) / frequency;
+    wanted = 1.0e12 * ratio / frequency;
     if (period < 0.999 * wanted || period > 1.001 * wanted) begin
       $display("  %s: divided clock period %0.1f ps, should be %0.1f ps", case_name, period, wanted);
       wrong++;
@@ -162,9 +165,10 @@ module selftest_tb;
     expect_count(0, 0);
   endtask
 
-  task automatic passing_case(input string name, input real frequency, input int wanted);
+  task automatic passing_case(input string name, input real frequency, input int wanted,
+                              input int ratio = 4);
     begin_case(name);
-    drive(frequency, VIN_RUNNING, 1'b0);
+    drive(frequency, VIN_RUNNING, ratio);
     run(wanted);
     expect_pass(wanted);
     end_case();
@@ -179,11 +183,13 @@ module selftest_tb;
     passing_case("pass at 0.5 GHz", 0.5e9, 800);
     passing_case("pass at 0.75 GHz", 0.75e9, 1200);
     passing_case("pass at 1.0 GHz", 1.0e9, 1600);
+    passing_case("pass at 0.5 GHz, divide by 8", 0.5e9, 400, 8);
+    passing_case("pass at 1.0 GHz, divide by 8", 1.0e9, 800, 8);
 
     // Set expected one count off 800, then two off 1600. The count may land one from its nominal
     // value, so the result is judged against the count that was read.
     begin_case("one count off");
-    drive(0.5e9, VIN_RUNNING, 1'b0);
+    drive(0.5e9, VIN_RUNNING, 4);
     run(799);
     expect_count(799, 801);
     expect_decision(799);
@@ -193,7 +199,7 @@ module selftest_tb;
     end_case();
 
     begin_case("two counts off");
-    drive(1.0e9, VIN_RUNNING, 1'b0);
+    drive(1.0e9, VIN_RUNNING, 4);
     run(1598);
     expect_count(1599, 1601);
     expect_decision(1598);
@@ -203,14 +209,14 @@ module selftest_tb;
     end_case();
 
     begin_case("stopped prescaler");
-    drive(0.5e9, VIN_STOPPED, 1'b0);
+    drive(0.5e9, VIN_STOPPED, 4);
     run(800);
     expect_result(1'b0, 1'b1, 1'b1, 1'b0);
     expect_count(0, 0);
     end_case();
 
     begin_case("divide by 2");
-    drive(0.5e9, VIN_RUNNING, 1'b1);
+    drive(0.5e9, VIN_RUNNING, 2);
     run(800);
     expect_result(1'b0, 1'b1, 1'b0, 1'b0);
     expect_count(1599, 1601);
@@ -220,7 +226,7 @@ module selftest_tb;
     // because the model's sensitivity curve is only bound up to 2 GHz. Its 4896 counts would
     // wrap a 12-bit counter onto 800.
     begin_case("free-running divider");
-    drive(1.53e9, VIN_RUNNING, 1'b1);
+    drive(1.53e9, VIN_RUNNING, 2);
     run(800);
     expect_result(1'b0, 1'b1, 1'b0, 1'b1);
     expect_count(4095, 4095);
@@ -235,7 +241,7 @@ module selftest_tb;
     // The second run saw no edge in its window, so it must time out even when expected matches
     // the count that the first run left behind.
     begin_case("stopped mid-window");
-    drive(0.5e9, VIN_RUNNING, 1'b0);
+    drive(0.5e9, VIN_RUNNING, 4);
     fork
       run(800);
       begin
@@ -255,14 +261,39 @@ module selftest_tb;
     expect_bit("pass after a window with no edge", pass, 1'b0);
     expect_bit("fail after a window with no edge", fail, 1'b1);
     expect_bit("timeout after a window with no edge", timeout, 1'b1);
-    drive(0.5e9, VIN_RUNNING, 1'b0);
+    drive(0.5e9, VIN_RUNNING, 4);
     run(800);
     expect_pass(800);
     end_case();
 
+    // Change the mode halfway through a window, each way. The count lands between the two modes'
+    // expected values, and the run must fail against the one it started with.
+    begin_case("mode change mid-window");
+    drive(1.0e9, VIN_RUNNING, 4);
+    fork
+      run(1600);
+      begin
+        repeat (WINDOW / 2) @(negedge clk_ref);
+        div8 = 1'b1;
+      end
+    join
+    expect_result(1'b0, 1'b1, 1'b0, 1'b0);
+    expect_count(900, 1500);
+    drive(1.0e9, VIN_RUNNING, 8);
+    fork
+      run(800);
+      begin
+        repeat (WINDOW / 2) @(negedge clk_ref);
+        div8 = 1'b0;
+      end
+    join
+    expect_result(1'b0, 1'b1, 1'b0, 1'b0);
+    expect_count(900, 1500);
+    end_case();
+
     // Hold start high through and after a run
     begin_case("start held high");
-    drive(1.0e9, VIN_RUNNING, 1'b0);
+    drive(1.0e9, VIN_RUNNING, 4);
     run(1600, 1'b1);
     expect_pass(1600);
     repeat (8) @(negedge clk_ref);
@@ -273,7 +304,7 @@ module selftest_tb;
 
     // Assert reset at an odd time in the middle of a window
     begin_case("reset mid-window");
-    drive(0.75e9, VIN_RUNNING, 1'b0);
+    drive(0.75e9, VIN_RUNNING, 4);
     expected = 12'd1200;
     @(negedge clk_ref) start = 1'b1;
     @(negedge clk_ref) start = 1'b0;
