@@ -42,9 +42,9 @@ let ftrial = 0
 let period = 0
 let fself = 0
 
-* Least clock swing at 2.0 GHz, bisected on a log scale from 4 mV to 1.6 V. The least swings are
-* bisected to 3%, because the model's floor at the self-oscillation is the small difference of the
-* squares of the swings at 1.0 and 2.0 GHz.
+* Least clock swing at 2.0 GHz, bisected on a log scale from 4 mV to 1.6 V. This bisection and the one
+* at 1.0 GHz stop at 3%, because the model's floor at the self-oscillation is the small difference of
+* the squares of their swings.
 let low = 0.004
 let high = 1.6
 let amplitude = high
@@ -158,13 +158,15 @@ alterparam kick = 0
 * counting, as the sensitivity bench does.
 foreach target 1e9 0
   let ftrial = $target
+  let spread = 1.03
   if ftrial = 0
     let ftrial = 1.25*fself
+    let spread = 1.1
   end
   let low = 0.02
   let high = 1.28
   let amplitude = 0.16
-  while high/low > 1.03
+  while high/low > spread
     alterparam emf = $&amplitude
     alterparam fin = $&ftrial
     reset
