@@ -97,18 +97,18 @@ def measure(folder, header, netlist, top, vdd):
     top_text = Path(top).read_text()
     check_netlist(Path(netlist).read_text(), top_cells(top_text))
 
-    # Top level without its includes, so that the cells come from the netlist alone
+    # Drop the top's includes, so that the cells come from the netlist alone
     lines = [line for line in top_text.splitlines() if not line.startswith(".include")]
     (folder / "top.spice").write_text("\n".join(lines) + "\n")
 
-    # Supply current in each mode
+    # Measure the supply current in each mode
     points = run_deck("model_current", folder, header, netlist, {"vdd": vdd})
     check_measures((folder / "model_current.log").read_text())
     runs = current_runs(points, vdd)
     for (ratio, frequency), current in sorted(runs.items()):
         say(f"divide-by-{ratio} at {frequency * 1e-9:.4g} GHz: {current * 1e3:.4f} mA")
 
-    # Fit
+    # Fit a line to each mode
     parameters = fit_modes(runs)
     path = folder / "model_current_params.txt"
     write_parameters(path, parameters)

@@ -41,6 +41,7 @@ let pi = 3.14159265358979
 let ftrial = 0
 let period = 0
 let fself = 0
+let spread = 0
 
 * Least clock swing at 2.0 GHz, bisected on a log scale from 4 mV to 1.6 V. This bisection and the one
 * at 1.0 GHz stop at 3%, because the model's floor at the self-oscillation is the small difference of

@@ -250,7 +250,7 @@ Model current read before the bias settled
    The mean supply current of the whole prescaler at 2.0 GHz read 2.888 mA over the input periods 16 to 32 after the operating point, against 2.900 mA over periods 144 to 160, and it settled with a time constant of about 13 ns (hand run at tt). The model_current bench now averages over 16 periods after 48, which reads 2.896 mA at tt against the divide bench's 2.900 mA over 100 output cycles. A step of a fiftieth of an input period moved the mean by under 0.01% against a hundredth and halved the run, so the bench takes it.
 
 Floor of the lock not fixed by the bisections
-   div2a's least clock swing near its self-oscillation was first fitted as a floor and a window through the bisections at 1.0 and 2.0 GHz as they stood, which stopped at 10%. At tt their least passes (108.0 and 47.7 mV) gave a floor of 13.6 mV, but the other end of either bracket (102.5 mV at 1.0 GHz or 44.7 mV at 2.0 GHz) gave 21.0 or 0 mV, because the floor is a small difference of two squares. The bisections of the least swing (at 1.0 and 2.0 GHz and at the knee) now stop at 3%.
+   div2a's least clock swing near its self-oscillation was first fitted as a floor and a window through the bisections at 1.0 and 2.0 GHz as they stood, which stopped at 10%. At tt their least passes (108.0 and 47.7 mV) gave a floor of 13.6 mV, but the other end of either bracket (102.5 mV at 1.0 GHz or 44.7 mV at 2.0 GHz) gave 21.0 or 0 mV, because the floor is a small difference of two squares. The bisections at 1.0 and 2.0 GHz now stop at 3%, which costs four more runs of div2a a corner. At tt the floor then comes out at 20.4 mV (19.6 to 21.0 mV over the ends of the brackets), and the whole circuit needs 22.9 mV of clock at div2a's self-oscillation (the sensitivity bench at 2.745 GHz, 3.55 mVpp).
 
 A select on the wrong edge showed no runt in the model
    With the model's select clocked on the rising edge of q3, where q2 and q3 differ, the zero-delay model gave no short pulse at a change, only a pulse of three divide-by-4 half periods. The unit test of the mode change therefore requires every pulse of out to be a half period of one of the two ratios, which catches that edge.
