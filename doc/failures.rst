@@ -252,5 +252,8 @@ Model current read before the bias settled
 Floor of the lock not fixed by the bisections
    div2a's least clock swing near its self-oscillation was first fitted as a floor and a window through the bisections at 1.0 and 2.0 GHz as they stood, which stopped at 10%. At tt their least passes (108.0 and 47.7 mV) gave a floor of 13.6 mV, but the other end of either bracket (102.5 mV at 1.0 GHz or 44.7 mV at 2.0 GHz) gave 21.0 or 0 mV, because the floor is a small difference of two squares. The bisections at 1.0 and 2.0 GHz now stop at 3%, which costs four more runs of div2a a corner. At tt the floor then comes out at 20.4 mV (19.6 to 21.0 mV over the ends of the brackets), and the whole circuit needs 22.9 mV of clock at div2a's self-oscillation (the sensitivity bench at 2.745 GHz, 3.55 mVpp).
 
+A bisection stopped after one run
+   The first deck that gave the 1.0 GHz bisection its own stop made the stop a vector inside the loop, after the first analysis. Such a vector lives in the plot of the analysis before it, and the next run's plot no longer holds it, so the loop's test failed after one run and the bench stopped with "div2a divided at every clock swing at 1 GHz" at tt and ss_hot. The vector is now made before the first analysis, with the others that the loops share.
+
 A select on the wrong edge showed no runt in the model
    With the model's select clocked on the rising edge of q3, where q2 and q3 differ, the zero-delay model gave no short pulse at a change, only a pulse of three divide-by-4 half periods. The unit test of the mode change therefore requires every pulse of out to be a half period of one of the two ratios, which catches that edge.

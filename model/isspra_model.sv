@@ -15,25 +15,26 @@ module isspra_model #(
   output real  delay
 );
 
-  // Typical set, fitted by the model bench in a signoff sim run at tt on 2026-12-21 (div2a extracted,
-  // the other blocks as schematics)
+  // Typical set, fitted by the model and model_current benches in signoff sim runs at tt on 2026-12-21
+  // (div2a extracted, the other blocks as schematics). The top level had no divide-by-8 blocks yet, so
+  // the divide-by-8 current is the divide-by-4 one.
   real gain_dc          = 7.901;      // buffer small-signal gain, clock pp at div2a over input EMF pp
   real gain_pole1       = 2.333e9;    // Hz
   real gain_pole2       = 4.665e9;    // Hz
   real swing_dc         = 1.125;      // buffer's limited output, V pp
   real swing_pole       = 4.320e9;    // Hz
-  real clock_window     = 0.1727;     // div2a's least clock swing as f falls to zero, V pp
-  real clock_least      = 0.0;        // div2a's least clock swing at its self-oscillation, V pp
+  real clock_window     = 0.1589;     // div2a's least clock swing as f falls to zero, V pp
+  real clock_least      = 0.02044;    // div2a's least clock swing at its self-oscillation, V pp
   real clock_self       = 2.745e9;    // div2a's own oscillation, referred to the input, Hz
   real clock_knee       = 3.432e9;    // Hz
   real clock_knee_swing = 0.07065;    // V pp
   real clock_floor      = -0.06506;   // V pp
   real clock_rise       = 3.003e8;    // V Hz
   real clock_limit      = 5.633e9;    // div2a's speed limit, Hz
-  real idd_static       = 2.735e-3;   // A
-  real idd_per_hz       = 8.713e-14;  // A/Hz
-  real idd_static_div8  = 2.735e-3;   // A, div8 high
-  real idd_per_hz_div8  = 8.713e-14;  // A/Hz, div8 high
+  real idd_static       = 2.747e-3;   // A
+  real idd_per_hz       = 7.461e-14;  // A/Hz
+  real idd_static_div8  = 2.747e-3;   // A, div8 high
+  real idd_per_hz_div8  = 7.461e-14;  // A/Hz, div8 high
   real delay_nom        = 558.8e-12;  // s, input crossing to out rising
   real delay_slope      = -324.9e-12; // s/V, within 10 ns of a supply step
   real vdd_nom          = 1.8;        // V
