@@ -167,7 +167,7 @@ def fit_lock(frequencies, swings, natural):
     if np.any(detuning <= 0):
         raise BenchError("the lock fit takes frequencies below the self-oscillation only")
 
-    # Linear in the squares; a floor that comes out negative is dropped and the window fitted alone
+    # Fit in the squares, where the form is linear. A negative floor is dropped and the window fitted alone.
     design = np.column_stack([np.ones_like(swing), detuning ** 2]) / swing[:, None] ** 2
     (least_squared, window_squared), *_ = np.linalg.lstsq(design, np.ones_like(swing), rcond=None)
     if least_squared < 0:
