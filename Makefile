@@ -9,6 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PLOT_ENV ?= /tmp/isspra-plotenv
 PLOT_PYTHON ?= $(PLOT_ENV)/bin/python
 JOBS ?= $(shell nproc)
+TEST_LOGS := build/test
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sim test unit signoff pending clean layout layout-png crossings datasheet datasheet-runs flow selftest
@@ -17,11 +18,19 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 sim:
 	signoff sim $(CONFIG) divide --corner tt --at fin=2e9 --at vin=0.2 --out build/sim -j 1
 
-# Unit tests, the whole sign-off run of both configurations, then the pending list
+# Unit tests, both sign-off configurations at once, then the pending list
+# The analog configuration runs niced, so it takes the cores that the models configuration leaves
+# idle near its end without stretching the models' long runs towards their time-outs. Each run
+# writes its own log, printed once both have ended.
 test: layout
 	$(PYTHON) -m pytest -v tests
-	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
-	  signoff run $(LAYOUT_CONFIG) -j $(JOBS) || status=$$?; \
+	@mkdir -p $(TEST_LOGS); status=0; \
+	  echo "signoff run $(CONFIG) and $(LAYOUT_CONFIG) at once, logs in $(TEST_LOGS)"; \
+	  signoff run $(CONFIG) -j $(JOBS) > $(TEST_LOGS)/models.log 2>&1 & models=$$!; \
+	  nice -n 10 signoff run $(LAYOUT_CONFIG) -j $(JOBS) > $(TEST_LOGS)/analog.log 2>&1 & analog=$$!; \
+	  wait $$models || status=$$?; echo "$(CONFIG) ended"; \
+	  wait $$analog || status=$$?; echo "$(LAYOUT_CONFIG) ended"; \
+	  cat $(TEST_LOGS)/models.log $(TEST_LOGS)/analog.log; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 unit:
