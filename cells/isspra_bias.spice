@@ -39,12 +39,13 @@ xrhead3 head2 head3 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xrhead4 head3 drain vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xsense drain high common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one finger of a div2a sense device
 xclock common iref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one finger of a div2a track-side clock device
-* Draw every tail as separate unit fingers, as the drawn div2a has them. The kit scales each
-* corner's threshold shift by the instance width, so a tail written as one wide device with nf
-* would not copy a drawn finger at the corners.
-xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; three unit fingers, a quarter of a div2a tail
-xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Draw every tail from the drawn div2a's unit finger. The kit scales each corner's threshold shift by
+* the instance width, so a tail written as one wide device with nf would not copy a drawn finger at
+* the corners, while m copies of the finger do. The copies share one mismatch draw, which mult scales
+* to the whole width. Its error moves every latch current by one fraction, so it moves only the swing,
+* and the swing row runs without mismatch. It keeps the first finger's name, under which the swing
+* bench reads the tail's saturation voltage.
+xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3   ; three unit fingers, a quarter of a div2a tail
 
 * Amplifier bias
 xrbias1 vdd bias1 vss sky130_fd_pr__res_high_po w=0.35 l=60   ; 243 kOhm, 4.3 uA at tt, conducts once vdd passes one Vt

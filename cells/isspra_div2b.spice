@@ -19,12 +19,9 @@ xmct mst clkp mdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2
 xmch mht clkn mdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmdrop1 mdrop mdrop1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; two units drop half a swing, so the tail sits where a div2a tail does and copies the replica
 xmdrop2 mdrop1 mtail vss sky130_fd_pr__res_high_po w=1.41 l=1.25
-xmtail1 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; six unit fingers, 0.175 mA
-xmtail2 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtail3 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtail4 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtail5 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtail6 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The tail is one unit finger with m copies, evaluated once. Its copies share one mismatch draw, which
+* mult scales to the whole width. Its error moves both outputs of the latch alike and shifts no crossing.
+xmtail mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6   ; six unit fingers, 0.175 mA
 
 * Slave latch, tracks while clkn is high
 xsrp1 vdd srp1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; as the master loads
@@ -43,12 +40,7 @@ xsct sst clkn sdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2
 xsch sht clkp sdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xsdrop1 sdrop sdrop1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; as the master
 xsdrop2 sdrop1 stail vss sky130_fd_pr__res_high_po w=1.41 l=1.25
-xstail1 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as the master tail
-xstail2 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstail3 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstail4 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstail5 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstail6 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstail stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6   ; as the master tail, one shared draw
 
 * Wire loads
 cw_mp mp vss 4f
