@@ -24,16 +24,20 @@ cload out 0 50f
 .control
 save v(out) v(xdut.ck1p) v(xdut.ck1n)
 
-* Bisect the source amplitude between the floor and the ceiling
+* Bisect the source amplitude, first between the floor and a narrow top
+* Every figure so far lies far under the narrow top, so 5 steps reach the resolution. When no step
+* passes, the narrow top itself is tried, and if it fails too, the ceiling and the wide bracket.
 let floor = 0.002
+let top = 0.066
 let ceiling = 0.4
 let resolution = 0.002
 let low = floor
-let high = ceiling
-let amplitude = ceiling
+let high = top
+let amplitude = (low + high)/2
 let found = 0
 let clock_swing = 0
-while high - low > resolution
+let searching = 1
+while searching
   alterparam vin = $&amplitude
   reset
   tran $&tstep $&tstop
@@ -68,11 +72,26 @@ while high - low > resolution
   end
   echo "step: vin $&amplitude V, $&correct of $&cycles cycles"
 
-  * Give up when the ceiling itself fails
-  if found = 0
-    break
+  * Halve the bracket, or try its untested top, or widen it to the ceiling
+  * The narrow bracket halves onto the resolution exactly, which rounding must not count as wider.
+  if high - low > 1.01*resolution
+    let amplitude = (low + high)/2
+  else
+    if found
+      let searching = 0
+    else
+      if low < high
+        let amplitude = high
+      else
+        if high < ceiling
+          let high = ceiling
+          let amplitude = ceiling
+        else
+          let searching = 0
+        end
+      end
+    end
   end
-  let amplitude = (low + high)/2
 end
 
 if found
