@@ -6,7 +6,7 @@ Divide bench
 * Defaults for a run by hand
 .param vdd=1.8 fin=2e9 vin=0.2
 .param tsettle=20n cycles=100
-.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} tstep={0.01/fin}
+.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} tstep={0.02/fin}
 .csparam tstop={tsettle + (cycles + 2)*4/fin}
 
 * Sources

@@ -6,7 +6,7 @@ Sensitivity bench
 * Defaults for a run by hand
 .param vdd=1.8 fin=2e9 vin=0.4
 .param tsettle=5n cycles=16
-.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} tstep={0.01/fin}
+.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} tstep={0.02/fin}
 .csparam tstop={tsettle + (cycles + 2)*4/fin}
 
 * Sources
@@ -25,8 +25,9 @@ cload out 0 50f
 save v(out) v(xdut.ck1p) v(xdut.ck1n)
 
 * Bisect the source amplitude, first between the floor and a narrow top
-* Every figure so far lies far under the narrow top, so 5 steps reach the resolution. When no step
-* passes, the narrow top itself is tried, and if it fails too, the ceiling and the wide bracket.
+* The narrow top is six times the worst figure of the sign-off run of 2026-12-21 (11.3 mVpp, schematic
+* with div2a extracted), so 5 steps normally reach the resolution. When no step passes, the narrow top
+* itself is tried, and if that fails too, the ceiling and then the wide bracket.
 let floor = 0.002
 let top = 0.066
 let ceiling = 0.4
