@@ -240,3 +240,20 @@ A stopped prescaler passed on an old count
 
 Incrementer too slow at the slow corner
    The flow platform's half-adder map turned the count's incrementer into a ripple chain, which missed the 4 ns period by 1.16 ns at ss_100C_1v60. The flow's adder map is left empty, so ABC builds the incrementer, and the counter then closes with 0.41 ns of setup slack at the slow corner.
+
+Run time
+--------
+
+The entries of this section come from single runs of `signoff sim` at -j 1, one bench at one corner, with div2a extracted and the other blocks as schematics, timed with /usr/bin/time on an 8-core Xeon at 2.0 GHz that other jobs shared. A bench takes 1.3 to 3.5 times as long there as in the sign-off run of 2026-12-21, so only the ratios carry over.
+
+Tails written with m kept one finger's mismatch
+   A tail written as one unit finger with m copies draws one mismatch value for all of its copies, and with m alone that value keeps the spread of a single finger. In an operating-point run of 40 copies of each form at tt with the kit's mismatch on (0.75 V on the gate, 0.4 V on the drain), six separate fingers spread their current by 1.3% (one sigma), one finger with m=6 by 3.9%, and one finger with m=6 and mult=6 by 1.4%. The kit divides its threshold draw by the root of l w mult, so each tail of the buffer, div2b and the replica that is written this way sets mult to its copy count as well, and keeps the whole tail's spread. The shared draw still moves the copies together, which bears on no row because a tail's current moves both halves of its latch or pair alike.
+
+Mismatch samples drawn anew after the tails were merged
+   The kit's mismatch values are drawn in netlist order, so taking 54 tail fingers out of the buffer, div2b and the replica gives every later device a new draw for the same seed. Without mismatch every figure stayed the same to the last printed digit (swing at ss_hot and ff_cold, divide at tt and ss_hot, loop at ss_hot, startup, duty and supply_jitter at tt, sensitivity at tt with the old bisection). The sensitivity samples at tt read 6 to 12 mVpp afterwards, against 8.2 to 11.3 mVpp in the sign-off run, as a new draw of the same spread.
+
+The OTA fault can't be aimed at the loop bench
+   The loop bench takes about 1 s a corner against 75 to 84 s for the swing bench in the sign-off run, but with the OTA's inputs exchanged it prints no phase margin at any corner, because it refuses a loop gain of the wrong sign. signoff counts a run that gives no value as no catch, so the fault stays on the swing row.
+
+A coarser step cap in the start-up bench saved little
+   Raising the start-up bench's step cap from 50 to 100 ps cut its run at tt by 11% and moved its first counted edge by one input period, so it was left at 50 ps. In the divide and sensitivity benches a cap of a fiftieth of an input period, in place of a hundredth, kept every figure (cycles, idd_ma within 0.03% and the bisection's result at tt and ss_hot). It cut a divide run by 20% at 2.0 GHz and by 40 to 50% at 0.5 GHz, and a sensitivity run by 32% at tt and 49% at ss_hot.
