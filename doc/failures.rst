@@ -252,8 +252,8 @@ Tails written with m kept one finger's mismatch
 Mismatch samples drawn anew after the tails were merged
    The kit's mismatch values are drawn in netlist order, so taking 54 tail fingers out of the buffer, div2b and the replica gives every later device a new draw for the same seed. Without mismatch every figure stayed the same to the last printed digit (swing at ss_hot and ff_cold, divide at tt and ss_hot, loop at ss_hot, startup, duty and supply_jitter at tt, sensitivity at tt with the old bisection). The sensitivity samples at tt read 6 to 12 mVpp afterwards, against 8.2 to 11.3 mVpp in the sign-off run, as a new draw of the same spread.
 
-The OTA fault can't be aimed at the loop bench
-   The loop bench takes about 1 s a corner against 75 to 84 s for the swing bench in the sign-off run, but with the OTA's inputs exchanged it prints no phase margin at any corner, because it refuses a loop gain of the wrong sign. signoff counts a run that gives no value as no catch, so the fault stays on the swing row.
+Neither bias fault can be aimed at the loop bench
+   The loop bench takes about 1 s a corner against 75 to 84 s for the swing bench in the sign-off run, but with the OTA's inputs exchanged it prints no phase margin at any corner, because it refuses a loop gain of the wrong sign. signoff counts a run that gives no value as no catch, so the fault stays on the swing row. The fault that halves the replica load leaves the loop row met at every corner (93.7 to 103.8 degrees), so it stays on the swing row too.
 
 A coarser step cap in the start-up bench saved little
    Raising the start-up bench's step cap from 50 to 100 ps cut its run at tt by 11% and moved its first counted edge by one input period, so it was left at 50 ps. In the divide and sensitivity benches a cap of a fiftieth of an input period, in place of a hundredth, kept every figure (cycles, idd_ma within 0.03% and the bisection's result at tt and ss_hot). It cut a divide run by 20% at 2.0 GHz and by 40 to 50% at 0.5 GHz, and a sensitivity run by 32% at tt and 49% at ss_hot.
