@@ -250,7 +250,7 @@ Tails written with m kept one finger's mismatch
    A tail written as one unit finger with m copies draws one mismatch value for all of its copies, and with m alone that value keeps the spread of a single finger. In an operating-point run of 40 copies of each form at tt with the kit's mismatch on (0.75 V on the gate, 0.4 V on the drain), six separate fingers spread their current by 1.3% (one sigma), one finger with m=6 by 3.9%, and one finger with m=6 and mult=6 by 1.4%. The kit divides its threshold draw by the root of l w mult, so each tail of the buffer, div2b and the replica that is written this way sets mult to its copy count as well, and keeps the whole tail's spread. The shared draw still moves the copies together, which bears on no row because a tail's current moves both halves of its latch or pair alike.
 
 Mismatch samples drawn anew after the tails were merged
-   The kit's mismatch values are drawn in netlist order, so taking 54 tail fingers out of the buffer, div2b and the replica gives every later device a new draw for the same seed. Without mismatch every figure stayed the same to the last printed digit (swing at ss_hot and ff_cold, divide at tt and ss_hot, loop at ss_hot, startup, duty and supply_jitter at tt, sensitivity at tt with the old bisection). The sensitivity samples at tt read 6 to 12 mVpp afterwards, against 8.2 to 11.3 mVpp in the sign-off run, as a new draw of the same spread.
+   The kit's mismatch values are drawn in netlist order, so taking 54 tail fingers out of the buffer, div2b and the replica gives every later device a new draw for the same seed. Without mismatch every figure stayed the same to the last printed digit (swing at ss_hot and ff_cold, divide at tt and ss_hot, loop at ss_hot, startup, duty and supply_jitter at tt, sensitivity at tt with the old bisection). The sensitivity samples read 6 to 12 mVpp at tt and 4 to 10 mVpp at ss_hot afterwards, against 8.2 to 11.3 and 6.7 to 8.2 mVpp in the sign-off run, and the duty samples at ff_cold 51.9 to 52.6% against 52.2% at most, as a new draw of the same spread. The narrow bracket of the sensitivity bench also lands on even millivolts, so a figure reads up to 2 mV above the threshold, where the wide bracket read up to 1.6 mV above it (at ss_hot without mismatch 8.2 mVpp before and 10 mVpp after, with 8 mVpp failing).
 
 Neither bias fault can be aimed at the loop bench
    The loop bench takes about 1 s a corner against 75 to 84 s for the swing bench in the sign-off run, but with the OTA's inputs exchanged it prints no phase margin at any corner, because it refuses a loop gain of the wrong sign. signoff counts a run that gives no value as no catch, so the fault stays on the swing row. The fault that halves the replica load leaves the loop row met at every corner (93.7 to 103.8 degrees), so it stays on the swing row too.
