@@ -4,10 +4,10 @@ Divide bench
 .include ../cells/isspra_top.spice
 
 * Defaults for a run by hand
-.param vdd=1.8 fin=2e9 vin=0.2
+.param vdd=1.8 fin=2e9 vin=0.2 ratio=4
 .param tsettle=20n cycles=100
-.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} tstep={0.01/fin}
-.csparam tstop={tsettle + (cycles + 2)*4/fin}
+.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} ratio={ratio} tstep={0.01/fin}
+.csparam tstop={tsettle + (cycles + 2)*ratio/fin}
 
 * Sources
 vsup vdd 0 {vdd}
@@ -17,8 +17,12 @@ vsn sn 0 sin(0 {-vin/4} {fin})
 rsn sn inn 50
 iiref iref 0 50u
 
+* Mode select through a kit inverter, as the user's logic drives div8
+vmode mode 0 {ratio == 8 ? 0 : vdd}
+xmode mode 0 0 vdd vdd div8 sky130_fd_sc_hd__inv_1
+
 * Device under test
-xdut vdd 0 inp inn iref 0 out isspra_top
+xdut vdd 0 inp inn iref div8 out isspra_top
 cload out 0 50f
 
 .control
@@ -37,7 +41,7 @@ while t0 > 0 and k <= cycles
   if tedge < 0
     break
   end
-  if abs(tedge - t0 - 4*k/fin) < 0.5/fin
+  if abs(tedge - t0 - ratio*k/fin) < 0.5/fin
     let correct = correct + 1
   end
   let tlast = tedge

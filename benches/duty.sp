@@ -4,15 +4,15 @@ Duty bench
 .include ../cells/isspra_top.spice
 
 * Defaults for a run by hand
-.param vdd=1.8 fin=1.6e9 vin=0.2
+.param vdd=1.8 fin=1.6e9 vin=0.2 ratio=4
 
 * Settle time
 * The converter's gates hold the divider's static level across their coupling caps after the operating
 * point, and the difference decays through the gate bias resistors with a time constant of up to 28 ns
 * (ss_cold) at any input frequency. Measuring starts after five of them.
 .param tsettle=150n
-.csparam tsettle={tsettle} fin={fin}
-.tran 2p {tsettle + 34*4/fin} 0 20p
+.csparam tsettle={tsettle} fin={fin} ratio={ratio}
+.tran 2p {tsettle + 34*ratio/fin} 0 20p
 
 * Sources
 vsup vdd 0 {vdd}
@@ -22,8 +22,12 @@ vsn sn 0 sin(0 {-vin/4} {fin})
 rsn sn inn 50
 iiref iref 0 50u
 
+* Mode select through a kit inverter, as the user's logic drives div8
+vmode mode 0 {ratio == 8 ? 0 : vdd}
+xmode mode 0 0 vdd vdd div8 sky130_fd_sc_hd__inv_1
+
 * Device under test
-xdut vdd 0 inp inn iref 0 out isspra_top
+xdut vdd 0 inp inn iref div8 out isspra_top
 cload out 0 50f
 
 * Kick the dividers
@@ -66,16 +70,16 @@ if found
   let duty2 = 100*high2/(rises[32] - rises[16])
   let drift = duty2 - duty1
 
-  * Check that out runs at fin/4
+  * Check that out runs at fin/ratio
   let period1 = (rises[16] - rises[0])/16
   let period2 = (rises[32] - rises[16])/16
-  let divided = (abs(period1*fin/4 - 1) lt 0.01) & (abs(period2*fin/4 - 1) lt 0.01)
+  let divided = (abs(period1*fin/ratio - 1) lt 0.01) & (abs(period2*fin/ratio - 1) lt 0.01)
 
   * Report the later average only when settled
   * The windows lie 40 ns apart at 1.6 GHz, more than one time constant, and a change of 0.2 points
   * between them leaves the later one within 0.1 points of its final value.
   if divided = 0
-    echo "out period $&period2 s is not 4/fin"
+    echo "out period $&period2 s is not $&ratio/fin"
   else
     if abs(drift) le 0.2
       echo "duty_pct = $&duty2"

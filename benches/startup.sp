@@ -4,8 +4,8 @@ Replica bias start-up from a supply ramp
 .include ../cells/isspra_top.spice
 
 * Defaults for a run by hand
-.param vdd=1.8 fin=0.5e9 vin=0.2
-.csparam period_in={1/fin}
+.param vdd=1.8 fin=0.5e9 vin=0.2 ratio=4
+.csparam period_in={1/fin} ratio={ratio}
 
 * Sources
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -15,8 +15,12 @@ vsn sn 0 sin(0 {-vin/4} {fin})
 rsn sn inn 50
 iiref iref 0 50u
 
+* Mode select through a kit inverter on the ramping supply, as the user's logic drives div8
+vmode mode 0 pwl(0 0 1u {ratio == 8 ? 0 : vdd})
+xmode mode 0 0 vdd vdd div8 sky130_fd_sc_hd__inv_1
+
 * Device under test
-xdut vdd 0 inp inn iref 0 out isspra_top
+xdut vdd 0 inp inn iref div8 out isspra_top
 cload out 0 50f
 
 * Start with vbn discharged
@@ -68,7 +72,7 @@ if t_exit > 0
   meas tran t0 when v(out)=$&half rise=1 td=$&t_exit
 end
 if t0 > 0
-  if t_exit + 10*4*period_in <= tstop
+  if t_exit + 10*ratio*period_in <= tstop
     let ok = 1
   end
 end
@@ -78,7 +82,7 @@ while k <= 8
     let edge = -1
     let count = k + 1
     meas tran edge when v(out)=$&half rise=$&count td=$&t_exit
-    if abs(edge - t0 - 4*k*period_in) >= period_in/2
+    if abs(edge - t0 - ratio*k*period_in) >= period_in/2
       let ok = 0
     end
   end

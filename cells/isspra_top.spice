@@ -3,6 +3,8 @@
 .include isspra_inbuf.spice
 .include isspra_div2a.spice
 .include isspra_div2b.spice
+.include isspra_select.spice
+.include isspra_mux.spice
 .include isspra_d2s.spice
 .include isspra_bias.spice
 
@@ -12,7 +14,12 @@
 xinbuf vdd vss inp inn vbn ck1p ck1n isspra_inbuf
 xdiv2a vdd vss vbn ck1p ck1n ck2p ck2n isspra_div2a
 xdiv2b vdd vss vbn ck2p ck2n q2p q2n isspra_div2b
-xd2s vdd vss q2p q2n out isspra_d2s
+xmux vdd vss vbn q2p q2n q3p q3n selp seln qp qn isspra_mux
+xd2s vdd vss qp qn out isspra_d2s
+
+* Divide-by-8 path
+xdiv2c vdd vss vbn q2p q2n q3p q3n isspra_div2b
+xselect vdd vss vbn div8 q3p q3n selp seln isspra_select
 
 * Replica bias, loop closed at the top
 xbias vdd vss iref rep rep vbn isspra_bias

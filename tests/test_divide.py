@@ -42,3 +42,26 @@ def test_stopped_output_prints_no_figure(bench):
     figures = bench("divide", "top_stopped.spice", **AT_2GHZ)
     assert "cycles" not in figures
     assert "idd_ma" not in figures
+
+
+def test_divide_by_8_when_div8_is_high(bench):
+    figures = bench("divide", "top_divide_select.spice", ratio=8, **AT_2GHZ)
+    assert figures["cycles"] == [100]
+    assert figures["idd_ma"] == [pytest.approx(1.2, rel=1e-3)]
+
+
+def test_divide_by_8_at_the_low_end(bench):
+    figures = bench("divide", "top_divide_select.spice", ratio=8, vdd=1.62, fin=0.5e9, vin=0.2)
+    assert figures["cycles"] == [100]
+    assert figures["idd_ma"] == [pytest.approx(0.9 + 0.2, rel=1e-3)]
+
+
+def test_select_stand_in_divides_by_4_with_div8_low(bench):
+    figures = bench("divide", "top_divide_select.spice", ratio=4, **AT_2GHZ)
+    assert figures["cycles"] == [100]
+    assert figures["idd_ma"] == [pytest.approx(1.0, rel=1e-3)]
+
+
+def test_divider_that_ignores_div8_counts_nothing_at_ratio_8(bench):
+    figures = bench("divide", "top_divide_by_4.spice", ratio=8, **AT_2GHZ)
+    assert figures["cycles"] == [0]

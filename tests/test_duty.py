@@ -37,3 +37,14 @@ def test_stopped_output_prints_nothing(bench):
     figures = bench("duty", "top_stopped.spice", **AT_1G6)
     assert "duty_pct" not in figures
     assert "idd_ma" not in figures
+
+
+def test_divide_by_8_duty_cycle(bench):
+    figures = bench("duty", "top_divide_select.spice", ratio=8, **AT_1G6)
+    assert figures["duty_pct"] == [pytest.approx(50.0, abs=0.01)]
+    assert figures["idd_ma"] == [pytest.approx(1.2, rel=1e-3)]
+
+
+def test_divide_by_4_output_at_ratio_8_prints_no_duty(bench):
+    figures = bench("duty", "top_duty_40.spice", ratio=8, **AT_1G6)
+    assert "duty_pct" not in figures

@@ -7,3 +7,8 @@ rterminp inp vss 1k
 rterminn inn vss 1k
 rtermiref iref vss 1k
 .ends isspra_top
+
+* Kit inverter that drives div8
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+by Y VGND v = v(VPWR, VGND)*(v(A, VGND) < 0.5*v(VPWR, VGND) ? 1 : 0)
+.ends sky130_fd_sc_hd__inv_1

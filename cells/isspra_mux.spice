@@ -1,0 +1,40 @@
+* Isspra divide-by-8 mux
+
+.subckt isspra_mux vdd vss vbn ap an bp bn selp seln outp outn
+
+* Shared loads
+xrp1 vdd rp1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; four units, 0.4 V at 0.175 mA, as div2b's slave, so d2s sees the same swing and common mode
+xrp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xrp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xrp4 rp3 outp vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xrn1 vdd rn1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xrn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xrn4 rn3 outn vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+
+* Input a (div2b), on while selp is low
+xasp outn ap ma vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; as div2b's sense pair, 22 uA/um
+xasn outp an ma vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Input b (div2c), on while selp is high
+xbsp outn bp mb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; as input a
+xbsn outp bn mb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Select pair
+* Its high sits at vdd like the data high above it, so the on device runs in triode as a switch and
+* the tail node rises. The drop below puts the tail back where the replica tail sits.
+xsela ma seln mdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; same density
+xselb mb selp mdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Tail
+xdrop1 mdrop drop1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; two units drop 0.2 V, as in div2b
+xdrop2 drop1 mtail vss sky130_fd_pr__res_high_po w=1.41 l=1.25
+xtail mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; six replica fingers, 0.175 mA; one mismatch draw, the tail's offset moves only the swing
+
+* Wire loads
+cw_ma ma vss 2f
+cw_mb mb vss 2f
+cw_outp outp vss 8f
+cw_outn outn vss 8f
+
+.ends isspra_mux
