@@ -50,14 +50,14 @@ cloadref outref 0 50f
 .ic v(xdut.ck2p)={vdd-0.35} v(xdut.ck2n)={vdd-0.45} v(xdut.q2p)={vdd-0.15} v(xdut.q2n)={vdd-0.25}
 
 .control
-save v(out) v(outref) v(xdut.q2p) v(xdut.q2n) v(xdut.vbn)
+save v(out) v(outref) v(xdut.qp) v(xdut.qn) v(xdut.vbn)
 echo "supply_jitter: transient to $&tstop s, tone at $&ftone Hz"
 tran $&tstep $&tstop
 
 * Signals whose rising zero crossings are timed
 let prescaler = v(out) - vth
 let reference = v(outref) - vth
-let divider = v(xdut.q2p) - v(xdut.q2n)
+let divider = v(xdut.qp) - v(xdut.qn)
 
 let period = 4/fin
 let count = floor(window/period + 0.5)

@@ -9,6 +9,8 @@ TWO_POLE = {
     "isspra_inbuf": None,
     "isspra_div2a": None,
     "isspra_div2b": None,
+    "isspra_select": "loop_idle_select_mux.spice",
+    "isspra_mux": None,
     "isspra_d2s": None,
 }
 

@@ -10,6 +10,9 @@ bout out vss v = {vdd/2}*(1 + edges(tie_top, stop_top, rate_top)) - {vdd}*((time
 * Divider outputs and bias that the bench probes
 bq2p q2p vss v = {vdd - 0.2} + 0.2*edges(tie_divider, 1, 0)
 bq2n q2n vss v = {vdd - 0.2} - 0.2*edges(tie_divider, 1, 0)
+* Mux outputs, which carry div2b's edges to the converter
+bqp qp vss v = {vdd - 0.2} + 0.2*edges(tie_divider, 1, 0)
+bqn qn vss v = {vdd - 0.2} - 0.2*edges(tie_divider, 1, 0)
 vvbn vbn vss sin(0.8 {vbn_tone} {ftone})
 * Divider nets that the bench kicks
 rck2p ck2p vss 1k
