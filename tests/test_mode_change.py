@@ -114,3 +114,44 @@ def test_waveform_file_holds_time_div8_and_out(bench, tmp_path):
         levels = [row[column] for row in rows]
         assert min(levels) == pytest.approx(0, abs=0.01)
         assert max(levels) == pytest.approx(1.8, abs=0.01)
+
+
+# Metastability search on a first latch that grows its held offset with a known time constant
+METASTABLE = "top_metastability.spice"
+EDGE = 1.01e-9 + 4 * 8 / FIN
+
+
+def expected_resolve(tau, steps=14, window=0.3e-9, balance=20e-12):
+    """Longest time to half swing over the bisection, for an offset of 1 ps held as atanh(0.5)."""
+    early, late = -window, window
+    longest = 0
+    for _ in range(steps):
+        middle = (early + late) / 2
+        offset = middle - balance
+        if offset != 0:
+            longest = max(longest, tau * math.log(math.atanh(0.5) * 1e-12 / abs(offset)))
+        if offset < 0:
+            early = middle
+        else:
+            late = middle
+    return longest
+
+
+@pytest.mark.parametrize("tau", [100e-12, 50e-12])
+def test_resolution_time_of_a_known_latch(bench, tau):
+    figures = bench("metastability", METASTABLE, tau=tau, steps=14, **AT_2GHZ)
+    print(f"expected {expected_resolve(tau) * 1e12:.1f} ps")
+    assert figures["resolve_ps"] == [pytest.approx(expected_resolve(tau) * 1e12, abs=2)]
+    assert figures["bracket_fs"] == [pytest.approx(0.6e-9 / 2**14 * 1e15, rel=1e-3)]
+    assert figures["min_pulse_ratio"] == [pytest.approx(1.0, abs=0.005)]
+
+
+def test_short_pulse_during_the_search(bench):
+    figures = bench("metastability", METASTABLE, runt=0.3e-9, runt_at=EDGE, **AT_2GHZ)
+    assert figures["min_pulse_ratio"] == [pytest.approx(0.3e-9 * FIN / 2, abs=0.005)]
+
+
+def test_search_without_a_toggling_q3_prints_nothing(bench):
+    figures = bench("metastability", "top_stopped.spice", **AT_2GHZ)
+    assert "resolve_ps" not in figures
+    assert "min_pulse_ratio" not in figures
