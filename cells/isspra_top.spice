@@ -18,6 +18,9 @@ xmux vdd vss vbn q2p q2n q3p q3n selp seln qp qn isspra_mux
 xd2s vdd vss qp qn out isspra_d2s
 
 * Divide-by-8 path
+* div2c is a second div2b. A div2c at half of div2b's current saves 0.18 mA but moved the select's
+* crossing from 294 to 359 ps after q2's fall and the shortest pulse of out from 0.84 to 0.78 of
+* 2/fin at ss_hot, 2.0 GHz (mode_change runs on the schematic, div2a extracted), too near the 0.75 row.
 xdiv2c vdd vss vbn q2p q2n q3p q3n isspra_div2b
 xselect vdd vss vbn div8 q3p q3n selp seln isspra_select
 
