@@ -22,7 +22,8 @@ xbsn outp bn mb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 
 * Select pair
 * Its high sits at vdd like the data high above it, so the on device runs in triode as a switch and
-* the tail node rises. The drop below puts the tail back where the replica tail sits.
+* the tail sits about 0.13 V above a div2b tail (0.44 against 0.31 V in the swing run at ss_hot),
+* which raises the swing by 2.4% there.
 xsela ma seln mdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; same density
 xselb mb selp mdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 

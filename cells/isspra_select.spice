@@ -3,12 +3,13 @@
 .subckt isspra_select vdd vss vbn div8 clkp clkn selp seln
 
 * Complement of div8
-xinv_n div8n div8 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   ; drives two small gates, its delay is absorbed by the first latch
+xinv_n div8n div8 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   ; drives one sense gate, and its delay only shifts the sampling instant
 xinv_p div8n div8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * First latch, tracks while clkn is high
 * It holds while the master tracks, so a div8 edge that leaves it near balance has half a q3 period
-* to resolve before the master closes.
+* to resolve before the master closes. q3's high sits at vdd like the data high, so each on clock
+* device runs in triode as a switch and every tail here sits about 0.13 V above a div2b tail.
 xlrp1 vdd lrp1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; twelve units, 0.4 V at 58 uA
 xlrp2 lrp1 lrp2 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xlrp3 lrp2 lrp3 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
@@ -39,7 +40,7 @@ xlxp ln lp lht vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.7
 xlxn lp ln lht vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xlct lst clkn ldrop vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78   ; same density
 xlch lht clkp ldrop vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xldrop1 ldrop ldrop1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; six units drop 0.2 V, so the tail sits where the replica tail does
+xldrop1 ldrop ldrop1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; six units drop 0.2 V, as div2b's two do at its current
 xldrop2 ldrop1 ldrop2 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xldrop3 ldrop2 ldrop3 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xldrop4 ldrop3 ldrop4 vss sky130_fd_pr__res_high_po w=1.41 l=1.25

@@ -240,3 +240,17 @@ A stopped prescaler passed on an old count
 
 Incrementer too slow at the slow corner
    The flow platform's half-adder map turned the count's incrementer into a ripple chain, which missed the 4 ns period by 1.16 ns at ss_100C_1v60. The flow's adder map is left empty, so ABC builds the incrementer, and the counter then closes with 0.41 ns of setup slack at the slow corner.
+
+Divide-by-8 path
+----------------
+
+The entries of this section come from ``signoff sim`` runs of 2026-12-21 on the schematic, with div2a extracted and the other blocks as schematics with their wire loads.
+
+div2c at half of div2b's current
+   A div2c of four-micron devices on three replica fingers a latch saves 0.18 mA, but the extra load resistance slowed its output enough to move the mux select's crossing from 294 to 359 ps after q2's fall, and the shortest pulse of out at a mode change fell from 0.84 to 0.78 of 2/fin (mode_change at ss_hot, 2.0 GHz, the first four changes for the half-current cell and all sixteen for the full one). That leaves under 0.03 of margin on the 0.75 row before extraction, so div2c stays a second instance of div2b.
+
+Bisection limited by parameter digits
+   The metastability search passed the time of div8's edge to the deck with alterparam, which formats the value with six digits. At about 17 ns that is 10 fs, so the search stopped narrowing long before the first latch was balanced, and successive steps landed on the same edge time. The search now sets the edge of q3 once and bisects only an offset from it, which keeps six digits of the offset.
+
+Search state lost between runs
+   The first metastability deck kept its bracket in vectors made after the first transient. Each later transient opens a new plot, and those vectors were no longer found, so every step ran with the default edge time. Every vector that the search carries from run to run is now made before the first transient, where it outlives the later plots.

@@ -1,0 +1,107 @@
+Divide-by-8 mode
+================
+
+Isspra divides by 8 while its div8 input is high and by 4 while it is low. A third CML divide-by-2 stage (div2c, a second instance of div2b) is clocked by div2b's outputs q2 and runs in both modes. A CML 2:1 mux in front of the converter passes q2 or div2c's output q3, and a select block retimes div8 on q3 so that the mux changes over only where q2 and q3 are both low. Every figure on this page comes from ``signoff sim`` runs of 2026-12-21 on the schematic, with div2a extracted and the other blocks as schematics with their wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - div8
+     - input
+     - static CMOS on vdd, high for divide-by-8; it can change at any time while the prescaler runs
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - div8
+     - out
+     - Supply current at 2.0 GHz, tt
+     - Run
+   * - low
+     - fin/4
+     - 3.60 mA
+     - divide bench, ratio 4, tt, 2.0 GHz, 200 mVpp
+   * - high
+     - fin/8
+     - 3.53 mA
+     - divide bench, ratio 8, tt, 2.0 GHz, 200 mVpp
+
+div2c and the select run in both modes, so both modes draw nearly the same current. The divide-by-8 path adds 0.70 mA to the 2.90 mA of the divide-by-4 prescaler. In the divide-by-8 mode out has the same edges and duty cycle as in the divide-by-4 mode, because the mux hands the converter the swing and common mode of div2b's own loads.
+
+When a change takes effect
+--------------------------
+
+The select's first latch is transparent while q3 is low and closes when q3 rises. A flip-flop behind it passes its decision to the mux select just after the next falling edge of q3. q3 falls just after a falling edge of q2, so the mux changes over early in the half period of q2 in which both of its inputs are low, and out keeps its low level through the change. The first pulse of the new mode is then shorter than a divide-by-4 half period only by div2c's delay.
+
+You can drive div8 from any logic on the same supply with no timing relation to the input clock. A change is taken at the next rising edge of q3 and reaches the mux just after the falling edge of q3 that follows, so every later edge of out keeps the new ratio within 3 periods of the divide-by-8 output (8/fin).
+
+The mode_change bench runs the whole circuit at 2.0 GHz and 200 mVpp and toggles div8 sixteen times, each direction at eight phases spread over a q3 period. It prints the shortest high or low pulse of out over the divide-by-4 half period 2/fin, the most divide-by-8 output periods from a change until every later edge keeps the new ratio, and the longest delay from q2's falling crossing to the crossing of the mux select.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shortest pulse over 2/fin
+     - Settle (periods of 8/fin)
+     - q2 to select (ps)
+   * - tt
+     - 0.837
+     - 1.97
+     - 243
+   * - ss_hot
+     - 0.842
+     - 2.02
+     - 294
+
+The rows hold the shortest pulse at 0.75 or more and the settle time at 3 periods or less, at every corner.
+
+Metastability
+-------------
+
+A div8 edge that reaches the first latch as it closes leaves it near balance. The latch then holds while the flip-flop's master tracks it, so it has half a q3 period (2 ns at 2.0 GHz in) to resolve before the master closes. ``make metastability`` bisects the time of a rising div8 edge against a rising edge of q3 at ss_hot until the latch is balanced. It prints the longest time the latch took after closing to reach half its swing, the last bracket of the search, and the shortest pulse of out in every run of the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Run
+   * - Resolution time of the first latch, longest
+     - RESOLVE ps
+     - make metastability, ss_hot, 2.0 GHz, 200 mVpp
+   * - Last bracket of the search
+     - BRACKET fs
+     - make metastability
+   * - Shortest pulse of out over 2/fin
+     - PULSE
+     - make metastability
+
+Start-up with div8 high
+-----------------------
+
+With div8 high from power-up, the prescaler starts in the divide-by-8 mode. ``make startup-div8`` runs the start-up bench with div8 driven high through a kit inverter on the ramping supply and counts 8 divide-by-8 output cycles after the replica swing settles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settle time (ns)
+     - Run
+   * - tt
+     - TT
+     - make startup-div8
+   * - ss_hot
+     - SSHOT
+     - make startup-div8
+   * - ss_cold
+     - SSCOLD
+     - make startup-div8
+   * - ff_cold
+     - FFCOLD
+     - make startup-div8
