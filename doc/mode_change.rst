@@ -32,7 +32,9 @@ Modes
      - 3.53 mA
      - divide bench, ratio 8, tt, 2.0 GHz, 200 mVpp
 
-div2c and the select run in both modes, so both modes draw nearly the same current. The divide-by-8 path adds 0.70 mA to the 2.90 mA of the divide-by-4 prescaler. In the divide-by-8 mode out has the same edges and duty cycle as in the divide-by-4 mode, because the mux hands the converter the swing and common mode of div2b's own loads.
+div2c and the select run in both modes, so both modes draw nearly the same current. The divide-by-8 path adds 0.70 mA to the 2.90 mA of the divide-by-4 prescaler. The mux hands the converter the swing and common mode of div2b's loads in either mode, and out's duty cycle with div8 high reads 50.4% at ss_cold and 1.6 GHz (duty bench, ratio 8, no mismatch).
+
+Note that div2c runs in the divide-by-4 mode too, and q3 reaches the mux output through the select device that is off. Successive rising edges of out then lie 2001.7 and 1998.2 ps apart in turn at tt and 2.0 GHz (divide bench, ratio 4), a pattern at half the output frequency. In the divide-by-8 mode the periods agree within 0.7 ps.
 
 When a change takes effect
 --------------------------
