@@ -75,14 +75,19 @@ A div8 edge that reaches the first latch as it closes leaves it near balance. Th
      - Value
      - Run
    * - Resolution time of the first latch, longest
-     - RESOLVE ps
+     - 1026 ps
      - make metastability, ss_hot, 2.0 GHz, 200 mVpp
+   * - Regeneration time constant, a fit of the resolution time against the log of the offset
+     - 73 ps
+     - make metastability, steps 6 to 16
    * - Last bracket of the search
-     - BRACKET fs
+     - 0.14 fs
      - make metastability
-   * - Shortest pulse of out over 2/fin
-     - PULSE
+   * - Shortest pulse of out over 2/fin, every run of the search
+     - 0.975
      - make metastability
+
+The latch balances when div8's edge at the pin reaches it 182.7 ps before q3's crossing, which includes the delay of the driving inverter. Each halving of the offset added about 50 ps to the resolution time, until the last five steps, at offsets under 1 fs, repeated the same two runs (983 and 1026 ps). That is where the simulator's time resolution ends the search. The latch then still resolves about 1 ns, or 13 time constants, before the master closes, and out carried no pulse shorter than 0.975 of a half period in any run. Note that the search raises div8 only, so it covers the change into the divide-by-8 mode.
 
 Start-up with div8 high
 -----------------------
