@@ -61,8 +61,6 @@ The mode_change bench runs the whole circuit at 2.0 GHz and 200 mVpp and toggles
      - 2.02
      - 294
 
-The rows hold the shortest pulse at 0.75 or more and the settle time at 3 periods or less, at every corner.
-
 Metastability
 -------------
 
@@ -92,7 +90,7 @@ The latch balances when div8's edge at the pin reaches it 182.7 ps before q3's c
 Start-up with div8 high
 -----------------------
 
-With div8 high from power-up, the prescaler starts in the divide-by-8 mode. ``make startup-div8`` runs the start-up bench with div8 driven high through a kit inverter on the ramping supply and counts 8 divide-by-8 output cycles after the replica swing settles.
+With div8 high from power-up, the prescaler starts in the divide-by-8 mode. ``make startup-div8`` runs the start-up bench with div8 driven high through a kit inverter on the ramping supply. The settle time runs from the supply's 90% point to the last exit of the replica swing from its 2% band, and it counts only when 8 divide-by-8 output cycles after it are correct.
 
 .. list-table::
    :header-rows: 1
@@ -101,14 +99,14 @@ With div8 high from power-up, the prescaler starts in the divide-by-8 mode. ``ma
      - Settle time (ns)
      - Run
    * - tt
-     - TT
-     - make startup-div8
+     - 133
+     - startup bench, ratio 8 (make startup-div8)
    * - ss_hot
-     - SSHOT
-     - make startup-div8
+     - 193
+     - startup bench, ratio 8 (make startup-div8)
    * - ss_cold
-     - SSCOLD
-     - make startup-div8
+     - 171
+     - startup bench, ratio 8 (make startup-div8)
    * - ff_cold
-     - FFCOLD
-     - make startup-div8
+     - 119
+     - startup bench, ratio 8 (make startup-div8)
