@@ -85,7 +85,7 @@ A div8 edge that reaches the first latch as it closes leaves it near balance. Th
      - 0.975
      - make metastability
 
-The latch balances when div8's edge at the pin reaches it 182.7 ps before q3's crossing, which includes the delay of the driving inverter. Each halving of the offset added about 50 ps to the resolution time, until the last five steps, at offsets under 1 fs, repeated the same two runs (983 and 1026 ps). That is where the simulator's time resolution ends the search. The latch then still resolves about 1 ns, or 13 time constants, before the master closes, and out carried no pulse shorter than 0.975 of a half period in any run. Note that the search raises div8 only, so it covers the change into the divide-by-8 mode.
+The latch balances when the bench's source starts its edge 182.7 ps before q3's crossing. That includes the source's 50 ps ramp, the kit inverter that drives div8 and the select's own inverter. Each halving of the offset added about 50 ps to the resolution time, until the last five steps, at offsets under 1 fs, repeated the same two runs (983 and 1026 ps). That is where the simulator's time resolution ends the search. The latch then still resolves about 1 ns, or 13 time constants, before the master closes, and out carried no pulse shorter than 0.975 of a half period in any run. Note that the search raises div8 only, so it covers the change into the divide-by-8 mode.
 
 Start-up with div8 high
 -----------------------
