@@ -32,7 +32,7 @@ Modes
      - 3.53 mA
      - divide bench, ratio 8, tt, 2.0 GHz, 200 mVpp
 
-div2c and the select run in both modes, so both modes draw nearly the same current. The divide-by-8 path adds 0.70 mA to the 2.90 mA of the divide-by-4 prescaler. The mux hands the converter the swing and common mode of div2b's loads in either mode, and out's duty cycle with div8 high reads 50.4% at ss_cold and 1.6 GHz (duty bench, ratio 8, no mismatch).
+div2c and the select run in both modes, so both modes draw nearly the same current. The divide-by-8 path adds 0.70 mA to the 2.90 mA of the divide-by-4 prescaler, and at ff_cold the whole prescaler draws 4.03 mA at 2.0 GHz with div8 low (divide bench, ratio 4). The mux hands the converter the swing and common mode of div2b's loads in either mode, and out's duty cycle with div8 high at 1.6 GHz reads 50.4% at ss_cold (duty bench, ratio 8, no mismatch) and 50.9 to 51.1% at ff_cold (two mismatch samples).
 
 Note that div2c runs in the divide-by-4 mode too, and q3 reaches the mux output through the select device that is off. Successive rising edges of out then lie 2001.7 and 1998.2 ps apart in turn at tt and 2.0 GHz (divide bench, ratio 4), a pattern at half the output frequency. In the divide-by-8 mode the periods agree within 0.7 ps.
 
@@ -60,6 +60,14 @@ The mode_change bench runs the whole circuit at 2.0 GHz and 200 mVpp and toggles
      - 0.842
      - 2.02
      - 294
+   * - ss_cold
+     - 0.870
+     - 2.12
+     - 254
+   * - ff_cold
+     - 0.854
+     - 2.07
+     - 203
 
 Metastability
 -------------
