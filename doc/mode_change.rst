@@ -11,7 +11,7 @@ Isspra divides by 8 while its div8 input is high and by 4 while it is low. A thi
      - Description
    * - div8
      - input
-     - static CMOS on vdd, high for divide-by-8; it can change at any time while the prescaler runs
+     - static CMOS on vdd, high for divide-by-8, and it can change at any time while the prescaler runs
 
 Modes
 -----
@@ -41,7 +41,7 @@ When a change takes effect
 
 The select's first latch is transparent while q3 is low and closes when q3 rises. A flip-flop behind it passes its decision to the mux select just after the next falling edge of q3. q3 falls just after a falling edge of q2, so the mux changes over early in the half period of q2 in which both of its inputs are low, and out keeps its low level through the change. The first pulse of the new mode is then shorter than a divide-by-4 half period only by div2c's delay.
 
-You can drive div8 from any logic on the same supply with no timing relation to the input clock. A change is taken at the next rising edge of q3 and reaches the mux just after the falling edge of q3 that follows, so every later edge of out keeps the new ratio within 3 periods of the divide-by-8 output (8/fin).
+You can drive div8 from any logic on the same supply with no timing relation to the input clock. A change is taken at the next rising edge of q3 and reaches the mux just after the falling edge of q3 that follows, so every later edge of out keeps the new ratio after about two periods of the divide-by-8 output (8/fin), as the table below shows.
 
 The mode_change bench runs the whole circuit at 2.0 GHz and 200 mVpp and toggles div8 sixteen times, each direction at eight phases spread over a q3 period. It prints the shortest high or low pulse of out over the divide-by-4 half period 2/fin, the most divide-by-8 output periods from a change until every later edge keeps the new ratio, and the longest delay from q2's falling crossing to the crossing of the mux select.
 
