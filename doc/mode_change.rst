@@ -36,6 +36,8 @@ div2c and the select run in both modes, so both modes draw nearly the same curre
 
 Note that div2c runs in the divide-by-4 mode too, and q3 reaches the mux output through the select device that is off. Successive rising edges of out then lie 2001.7 and 1998.2 ps apart in turn at tt and 2.0 GHz (divide bench, ratio 4), a pattern at half the output frequency. In the divide-by-8 mode the periods agree within 0.7 ps.
 
+The mux adds a CML stage in front of the converter in both modes. Under a 20 mVpp supply tone of 10 MHz at tt and 0.5 GHz in, with div8 low, out's time-interval error at the tone is 2.39 ps against 5.27 ps for the standard-cell reference (ratio 0.45), and the CML path's share, read at the mux output, is 0.27 ps (supply_jitter bench).
+
 When a change takes effect
 --------------------------
 
