@@ -254,3 +254,6 @@ Bisection limited by parameter digits
 
 Search state lost between runs
    The first metastability deck kept its bracket in vectors made after the first transient. Each later transient opens a new plot, and those vectors were no longer found, so every step ran with the default edge time. Every vector that the search carries from run to run is now made before the first transient, where it outlives the later plots.
+
+Supply-induced jitter read higher with the mux
+   With the mux between div2b and the converter, the supply_jitter bench at tt, 0.5 GHz in and a 10 MHz tone read a ratio of 0.452 against 0.397 for the same bench on the circuit without the divide-by-8 path, run the same day. Out's TIE at the tone rose from 2.22 to 2.39 ps and the CML path's share, now read at the mux output, from 0.14 to 0.27 ps, so the mux stage's delay moves with the supply as div2b's does. The reference's TIE fell from 5.59 to 5.27 ps in the same deck although its circuit is unchanged, so about half of the ratio's move comes from the fit's sensitivity to the simulator's time steps. No fix has been tried, and the supply_jitter row stays open.
