@@ -274,3 +274,20 @@ Neither bias fault can be aimed at the loop bench
 
 A coarser step cap in the start-up bench saved little
    Raising the start-up bench's step cap from 50 to 100 ps cut its run at tt by 11% and moved its first counted edge by one input period, so it was left at 50 ps. In the divide and sensitivity benches a cap of a fiftieth of an input period, in place of a hundredth, kept every figure (cycles, idd_ma within 0.03% and the bisection's result at tt and ss_hot). It cut a divide run by 20% at 2.0 GHz and by 40 to 50% at 0.5 GHz, and a sensitivity run by 32% at tt and 49% at ss_hot.
+
+Divide-by-8 path
+----------------
+
+The entries of this section come from ``signoff sim`` runs of 2026-12-21 on the schematic, with div2a extracted and the other blocks as schematics with their wire loads.
+
+div2c at half of div2b's current
+   A div2c of four-micron devices on three replica fingers a latch saves 0.18 mA, but the extra load resistance slowed its output enough to move the mux select's crossing from 294 to 359 ps after q2's fall, and the shortest pulse of out at a mode change fell from 0.84 to 0.78 of 2/fin (mode_change at ss_hot, 2.0 GHz, the first four changes for the half-current cell and all sixteen for the full one). That leaves under 0.03 of margin on the 0.75 row before extraction, so div2c stays a second instance of div2b.
+
+Bisection limited by parameter digits
+   The metastability search passed the time of div8's edge to the deck with alterparam, which formats the value with six digits. At about 17 ns that is 10 fs, so the search stopped narrowing long before the first latch was balanced, and successive steps landed on the same edge time. The search now sets the edge of q3 once and bisects only an offset from it, which keeps six digits of the offset.
+
+Search state lost between runs
+   The first metastability deck kept its bracket in vectors made after the first transient. Each later transient opens a new plot, and those vectors were no longer found, so every step ran with the default edge time. Every vector that the search carries from run to run is now made before the first transient, where it outlives the later plots.
+
+Supply-induced jitter read higher with the mux
+   With the mux between div2b and the converter, the supply_jitter bench at tt, 0.5 GHz in and a 10 MHz tone read a ratio of 0.452 against 0.397 for the same bench on the circuit without the divide-by-8 path, run the same day. Out's TIE at the tone rose from 2.22 to 2.39 ps and the CML path's share, now read at the mux output, from 0.14 to 0.27 ps, so the mux stage's delay moves with the supply as div2b's does. The reference's TIE fell from 5.59 to 5.27 ps in the same deck although its circuit is unchanged, so about half of the ratio's move comes from the fit's sensitivity to the simulator's time steps. No fix has been tried, and the supply_jitter row stays open.
