@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 # Divide bench at typical, 2.0 GHz and 200 mVpp
 sim:
-	signoff sim $(CONFIG) divide --corner tt --at fin=2e9 --at vin=0.2 --out build/sim -j 1
+	signoff sim $(CONFIG) divide --corner tt --at ratio=4 --at fin=2e9 --at vin=0.2 --out build/sim -j 1
 
 # Unit tests, both sign-off configurations at once, then the pending list
 # The analog configuration runs niced, so it takes the cores that the models configuration leaves
