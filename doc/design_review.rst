@@ -147,3 +147,38 @@ The first cut was reviewed once it met every binding row on the schematic. The r
      - moderate
      - None in the logic. A free-running out gives 3584 counts or more, which saturate or lie far above every expected value up to 1.0 GHz in, and a count corrupted by timing would have to land within one of the expected value to pass. The datasheet tells you so.
      - selftest_bench, with a stopped and a free-running prescaler on the model. The idle bench of the crossings record gives out's rate with no input.
+
+Review of the divide-by-8 amendment
+-----------------------------------
+
+The divide-by-8 path was reviewed before it was built, by the same method, against the amended architecture. Results below are from the sign-off run of ``signoff/isspra.toml`` described in the README, with div2a extracted and the other blocks as schematics, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench, row or run, and its result
+   * - 25
+     - div2c and the select flip-flop sized only to toggle at fin/4 take about 0.67 ns a latch at ss_hot, so at 2.0 GHz in the mux changes over about 1.43 ns after q2's edge, past the 1 ns window in which q2 and q3 are both low, and out carries a runt of 0.43 to 0.57 ns.
+     - serious
+     - div2c is a second instance of div2b at its full current, and the select's latches run at 58 and 87.5 uA, sized for the change-over delay rather than the toggle rate. A half-current div2c moved the select's crossing from 294 to 359 ps after q2's fall at ss_hot and was not kept (design failure log). The limit on the shortest pulse is 0.75 of 2/fin, since a correct change gives T/2 - d_c.
+     - mode_change_pulse and mode_change_settle at every corner, with changeover_ps printed beside: RESULT25
+   * - 26
+     - A low-current CML latch resolves with a time constant of 50 to 150 ps. With a single flip-flop, a div8 edge within a few ps of q3's edge leaves the master near balance after the window closes, and eight fixed phases never land there.
+     - moderate
+     - A CML latch transparent while q3 is low takes div8 ahead of the flip-flop, and holds while the master tracks it, so it has half a q3 period to resolve. The review proposed a latch transparent while q3 is high, which would close with the master and give it no time, so the phase was turned.
+     - ``make metastability`` at ss_hot, 2.0 GHz, 200 mVpp: div8's edge bisected against q3 to 0.14 fs. The first latch resolved within 1026 ps at worst (a fitted time constant of 73 ps), about 1 ns before the master closes, and out's shortest pulse over the search was 0.975 of 2/fin (recorded in the datasheet).
+   * - 27
+     - div2b's outputs change after its clkp falls. A div2c wired as div2b toggles after q2 falls, and a select that changes sel after q3 rises switches where q2 and q3 differ, which leaves runts of 0.2 to 0.3 ns at every phase while both divide rows still pass.
+     - moderate
+     - Every stage and the select take clkp from the upstream outp and change their outputs after clkp falls, so sel changes after q3 falls. The planted fault exchanges the select flip-flop's clock pair.
+     - mode_change at every corner, and the select_clock_exchanged fault: RESULT27
+   * - 28
+     - The run-time budget left out that about 54 more MOSFETs on the top's 117 slow every whole-circuit bench by about 46%, and that mode_change costs 130 to 220 s a run. CI would take 45 to 57 minutes.
+     - serious
+     - Tails of the buffer, div2b and the replica written as one unit finger with m copies and mult set to the count, so they keep the whole tail's mismatch spread. The tails of the select and the mux are written with m alone, which overstates their mismatch by the root of the count and bears on no row. The sensitivity bisection starts on 2 to 66 mVpp in 5 steps, with the wide bracket as its fallback. The divide and sensitivity benches cap their step at a fiftieth of an input period. The replica fault's entry on the model's current runs on the short model_current bench. Both configurations run at once.
+     - CI wall time on 8 cores and each bench's CPU time in the README: RESULT28

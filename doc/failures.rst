@@ -275,6 +275,9 @@ Neither bias fault can be aimed at the loop bench
 A coarser step cap in the start-up bench saved little
    Raising the start-up bench's step cap from 50 to 100 ps cut its run at tt by 11% and moved its first counted edge by one input period, so it was left at 50 ps. In the divide and sensitivity benches a cap of a fiftieth of an input period, in place of a hundredth, kept every figure (cycles, idd_ma within 0.03% and the bisection's result at tt and ss_hot). It cut a divide run by 20% at 2.0 GHz and by 40 to 50% at 0.5 GHz, and a sensitivity run by 32% at tt and 49% at ss_hot.
 
+A coarser step in the mode_change bench broke a stand-in test
+   A step cap of a fiftieth of an input period, in place of a hundredth, cut a mode_change run at tt from 297 to 160 s of CPU and moved its figures by under 0.1 ps (0.8373 against 0.8374 of 2/fin, 243.3 against 243.2 ps). With the ideal 5 ps edges of the stand-in, though, the change-over of a select past the window read 1295.9 ps against the 1300 ps that the stand-in sets, outside the test's 3 ps. The step was left at a hundredth (single runs at -j 1 after the first sign-off run with the divide-by-8 path).
+
 Divide-by-8 path
 ----------------
 
@@ -291,3 +294,9 @@ Search state lost between runs
 
 Supply-induced jitter read higher with the mux
    With the mux between div2b and the converter, the supply_jitter bench at tt, 0.5 GHz in and a 10 MHz tone read a ratio of 0.452 against 0.397 for the same bench on the circuit without the divide-by-8 path, run the same day. Out's TIE at the tone rose from 2.22 to 2.39 ps and the CML path's share, now read at the mux output, from 0.14 to 0.27 ps, so the mux stage's delay moves with the supply as div2b's does. The reference's TIE fell from 5.59 to 5.27 ps in the same deck although its circuit is unchanged, so about half of the ratio's move comes from the fit's sensitivity to the simulator's time steps. No fix has been tried, and the supply_jitter row stays open.
+
+Divide-by-8 duty row at typical only
+   The project's row on the duty cycle with div8 high named no corners, so the first sign-off run with the divide-by-8 path ran it at tt alone (two samples, 50.9 and 51.1%). The row now lists the four corners, as the divide-by-4 duty row does.
+
+Reference refused at ss_cold and 1 MHz
+   In the first sign-off run with the divide-by-8 path, the supply_jitter bench printed no ratio at ss_cold with the 1 MHz tone, because the CMOS reference's edges drifted by 1.49 ps over the 1 us window, past the bench's refusal at 1 ps. The reference's circuit did not change, and the same case printed a ratio in the sign-off run before the path was added. No fix was made, and the case stays under the open supply_jitter row.
