@@ -93,13 +93,13 @@ pending:
 clean:
 	rm -rf build spec
 
-# The select's first latch brought to balance against q3 at ss_hot, outside CI (results in doc/mode_change.rst)
+# The select's first latch brought to balance against q3 at ss_hot, outside CI (results in doc/datasheet.rst)
 # The mode_change bench runs the metastability deck in place of its own. That deck prints no settle
 # time, so signoff sim reports the settle row unmeasured and exits non-zero, which is ignored here.
 metastability: layout
 	-signoff sim $(CONFIG) mode_change -D change_deck=metastability --corner ss_hot --out build/metastability -j 1
 
-# Start-up with div8 high at every corner, outside CI (results in doc/mode_change.rst)
+# Start-up with div8 high at every corner, outside CI (results in doc/datasheet.rst)
 startup-div8: layout
 	signoff sim $(CONFIG) startup --corner tt,ss_hot,ss_cold,ff_cold --at ratio=8 --out build/startup-div8 -j 2
 
