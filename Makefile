@@ -61,6 +61,8 @@ crossings: layout
 	signoff sim $(CROSSINGS) loop stage divide --corner $(CROSSING_CORNERS) --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/clock -j $(JOBS)
 	signoff sim $(CROSSINGS) swing startup idle --corner $(CROSSING_CORNERS) --out build/crossings/bias -j $(JOBS)
 	signoff sim $(CROSSINGS) duty --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings/converter -j $(JOBS)
+	signoff sim $(CROSSINGS) divide --corner $(CROSSING_CORNERS) --at ratio=8 --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/divide8 -j $(JOBS)
+	signoff sim $(CROSSINGS) mode_change --corner $(CROSSING_CORNERS) --at fin=2e9 --at vin=0.2 --out build/crossings/mode_change -j $(JOBS)
 
 # Converter delay at the four corners in both modes, outside CI (results in doc/datasheet.rst)
 d2s-delay: layout

@@ -81,7 +81,7 @@ The architecture was reviewed before any circuit was drawn, by reading and arith
 Review of the first cut
 -----------------------
 
-The first cut was reviewed once it met every binding row on the schematic. The review read every cell and bench and the sign-off values, and made runs of its own on the landed cells: a 20 mVpp, 10 MHz tone on vdd at 1 GHz in (tt), the chain's delays node by node, and the divide bench up to 8.5 GHz at tt and ss_hot. A later review of the amended architecture added rows 19 to 23. Results below are from the sign-off run of ``signoff/isspra.toml`` described in the README, with div2a extracted and the other blocks as schematics, unless the row names another run.
+The first cut was reviewed once it met every binding row on the schematic. The review read every cell and bench and the sign-off values, and made runs of its own on the landed cells: a 20 mVpp, 10 MHz tone on vdd at 1 GHz in (tt), the chain's delays node by node, and the divide bench up to 8.5 GHz at tt and ss_hot. A later review of the amended architecture added rows 19 to 23, and a review of the divide-by-8 amendment the rows of the last section. Results below are from the sign-off run of ``signoff/isspra.toml`` described in the README, with div2a extracted and the other blocks as schematics, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ The divide-by-8 path was reviewed before it was built, by the same method, again
      - div2c and the select flip-flop sized only to toggle at fin/4 take about 0.67 ns a latch at ss_hot, so at 2.0 GHz in the mux changes over about 1.43 ns after q2's edge, past the 1 ns window in which q2 and q3 are both low, and out carries a runt of 0.43 to 0.57 ns.
      - serious
      - div2c is a second instance of div2b at its full current, and the select's latches run at 58 and 87.5 uA, sized for the change-over delay rather than the toggle rate. A half-current div2c moved the select's crossing from 294 to 359 ps after q2's fall at ss_hot and was not kept (design failure log). The limit on the shortest pulse is 0.75 of 2/fin, since a correct change gives T/2 - d_c.
-     - mode_change_pulse and mode_change_settle at every corner, with changeover_ps printed beside: RESULT25
+     - mode_change_pulse and mode_change_settle at every corner, with changeover_ps printed beside: the shortest pulse is 0.837 to 0.870 of 2/fin and the settle 1.97 to 2.12 divide-by-8 periods over the four corners, and the change-over takes 203 to 294 ps, worst at ss_hot.
    * - 26
      - A low-current CML latch resolves with a time constant of 50 to 150 ps. With a single flip-flop, a div8 edge within a few ps of q3's edge leaves the master near balance after the window closes, and eight fixed phases never land there.
      - moderate
@@ -176,7 +176,7 @@ The divide-by-8 path was reviewed before it was built, by the same method, again
      - div2b's outputs change after its clkp falls. A div2c wired as div2b toggles after q2 falls, and a select that changes sel after q3 rises switches where q2 and q3 differ, which leaves runts of 0.2 to 0.3 ns at every phase while both divide rows still pass.
      - moderate
      - Every stage and the select take clkp from the upstream outp and change their outputs after clkp falls, so sel changes after q3 falls. The planted fault exchanges the select flip-flop's clock pair.
-     - mode_change at every corner, and the select_clock_exchanged fault: RESULT27
+     - mode_change at every corner, with no pulse under 0.837 of 2/fin. Under the select_clock_exchanged fault the shortest pulse falls to 0.151 to 0.260 of 2/fin at the four corners, and the fault fails mode_change_pulse.
    * - 28
      - The run-time budget left out that about 54 more MOSFETs on the top's 117 slow every whole-circuit bench by about 46%, and that mode_change costs 130 to 220 s a run. CI would take 45 to 57 minutes.
      - serious
