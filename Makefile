@@ -58,7 +58,8 @@ flow:
 
 # Each block's shortest bench at the crossings, outside CI (results in doc/crossings.rst)
 crossings: layout
-	signoff sim $(CROSSINGS) loop stage divide --corner $(CROSSING_CORNERS) --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/clock -j $(JOBS)
+	signoff sim $(CROSSINGS) loop stage --corner $(CROSSING_CORNERS) --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/clock -j $(JOBS)
+	signoff sim $(CROSSINGS) divide --corner $(CROSSING_CORNERS) --at ratio=4 --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/divide -j $(JOBS)
 	signoff sim $(CROSSINGS) swing startup idle --corner $(CROSSING_CORNERS) --out build/crossings/bias -j $(JOBS)
 	signoff sim $(CROSSINGS) duty --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings/converter -j $(JOBS)
 	signoff sim $(CROSSINGS) divide --corner $(CROSSING_CORNERS) --at ratio=8 --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/divide8 -j $(JOBS)
