@@ -17,7 +17,7 @@ Isspra is a clock prescaler for the PLL feedback path of a SKY130 microcontrolle
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit RUNCOMMIT on 2026-12-21 (both configurations of `make test`). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 29c2bbb on 2026-12-21 (both configurations of `make test`). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | Supply current of the model at 2.0 GHz, the larger mode, every corner (project row) | at most 4.2 | 4.03 | mA | ff_cold | 3.30 | 4.03 | met |
 | Shortest pulse of out over 2/fin while div8 changes, 2.0 GHz (project row) | at least 0.75 | 0.837 | | tt | 0.837 | 0.870 | met |
 | Divide-by-8 periods from a change of div8 to the new ratio, 2.0 GHz (project row) | at most 3 | 2.12 | | ss_cold | 1.97 | 2.12 | met |
-| Duty cycle with div8 high at 1.6 GHz, with mismatch (project row) | 45 to 55 | DUTY8WORST | % | DUTY8WHERE | DUTY8LEAST | DUTY8MOST | met |
+| Duty cycle with div8 high at 1.6 GHz, with mismatch (project row) | 45 to 55 | 51.1 | % | ff_cold, sample 1 | 50.2 | 51.1 | met |
 | Supply current with div8 high at 2.0 GHz (project row) | at most 4.2 | 3.53 | mA | tt | 3.53 | 3.53 | met |
 | Self-test bench on the model, cases gone wrong | 0 | 0 | | Icarus | 0 | 0 | met |
 | Self-test outputs unknown after reset | 0 | 0 | | Icarus | 0 | 0 | met |
@@ -159,22 +159,25 @@ Draw div2a, run the unit tests, sign off both configurations over every corner a
 
 ## Run time
 
-Each figure is the wall time of one run in the sign-off run above, while eight runs shared the eight cores, so it is close to the run's CPU time. The estimate is the architecture's figure for one run. The flow runs OpenROAD on two cores.
+The CPU time of a run is that of one run at tt with `signoff sim -j 1`, twelve such runs at once on the 8 cores after the sign-off run, and the devices are the MOSFET and whole instance counts of the run's flattened netlist (the extracted div2a has 92 MOSFET instances, 16 of them shorted dummies). The last column adds up the wall times of a bench's runs in the sign-off run above, in which both configurations shared the 8 cores, so up to 16 runs ran at once and a run took 1.2 to 2 times its CPU time (the analog configuration's runs, niced, longer still).
 
-| Bench | Runs | Estimate a run | tt | ss_hot | ss_cold | ff_cold | All runs |
-|---|---|---|---|---|---|---|---|
-| divide | 26 | 72 s | 92 to 102 s | 73 to 95 s | 64 to 85 s | 61 to 67 s | 35.2 min |
-| sensitivity | 16 | 90 s | 144 to 149 s | 132 to 155 s | 164 to 168 s | 155 to 163 s | 40.9 min |
-| duty | 24 | 18 s | 20 to 25 s | 17 to 19 s | 19 s | 19 to 21 s | 7.9 min |
-| startup | 4 | 240 s | 104 s | 96 s | 112 s | 97 s | 6.8 min |
-| swing | 4 | 60 s | 84 s | 75 s | 77 s | 76 s | 5.2 min |
-| loop | 4 | 6 s | 1 s | 1 s | 1 s | 1 s | 0.1 min |
-| noise | 1 | 12 s | 39 s | | | | 0.7 min |
-| supply_jitter | 8 | 120 s | 125 to 241 s | 111 to 234 s | 114 to 226 s | 120 to 228 s | 23.3 min |
-| model | 4 | 240 s | 321 s | 312 s | 333 s | 350 s | 21.9 min |
-| selftest | 1 | | 1 s | | | | 0.0 min |
-| flow | 1 | 300 s | 201 s | | | | 3.4 min |
-| stage (div2a alone) | 16 | 30 s | | | | | 12.8 min (42 to 54 s a run) |
-| Total | 109 | | | | | | 158.2 min |
+| Bench | Runs | CPU a run at tt | MOSFETs | All instances | All its runs in CI |
+|---|---|---|---|---|---|
+| divide | 34 | 109 s at 2.0 GHz, 197 s dividing by 8 | 187 | 547 | 89.8 min |
+| sensitivity | 16 | 95 s, no mismatch | 185 | 544 | 28.5 min |
+| duty | 32 | 72 s, no mismatch | 187 | 547 | 39.8 min |
+| startup | 4 | 310 s | 187 | 549 | 22.7 min |
+| swing | 4 | 221 s | 185 | 547 | 17.8 min |
+| loop | 4 | 5 s | 185 | 546 | 0.2 min |
+| noise | 1 | 105 s | 418 | 1131 | 1.7 min |
+| supply_jitter | 8 | 272 s at 10 MHz, about twice that at 1 MHz | 247 | 619 | 60.5 min |
+| mode_change | 4 | 298 s | 187 | 547 | 22.6 min |
+| model | 4 | 605 s | 130, 136 and 186 in its three decks | 353, 341 and 545 | 43.4 min |
+| model_current | 4 | 61 s | 188 | 549 | 4.2 min |
+| selftest | 1 | 5 s | | | 0.1 min |
+| flow | 1 | 346 s of wall time, OpenROAD on two cores | | | 5.8 min |
+| stage (div2a alone, analog configuration) | 16 | 69 s | 129 | 351 | 223.3 min |
 
-supply_jitter takes twice as long at 1 MHz as at 10 MHz, because its window spans a whole tone period. The planted faults took 727 s of wall time on top: the swing bench at every corner twice, the model bench at every corner, and the self-test bench. The whole of `.ci/run` on a clean clone, package installs included, took 34 min 43 s of wall time on 8 cores on 2026-12-21, over the 30-minute aim, and 189 CPU minutes. On a 2-core machine the same work would take about 95 minutes. A second run of `.ci/run` on a clean clone of commit 8f890ca, after the self-test benches were tidied, gave the same figures in 36 min 12 s.
+The whole of `.ci/run` on a clean clone of commit b705c0c, package installs included, took 55 min 04 s of wall time on 8 cores and 316 CPU-minutes on 2026-12-21, over the 30-minute aim. The models configuration's benches took 35 min with the analog configuration beside them, and its fault reruns 17.6 min after them, the longest being the select fault's four mode_change runs. The run of commit 29c2bbb above, which differs only by the divide-by-8 duty row at every corner, took 63 min 57 s and 382 CPU-minutes, but the datasheet's sweeps shared the cores for the last 14 minutes of its fault reruns, and its benches ran slower from the start, so its time is not a clean figure.
+
+Before the divide-by-8 path the tails of the buffer, div2b and the replica were merged into one unit finger with m copies each (54 fewer MOSFETs), the sensitivity bisection started on a narrow bracket, and the divide and sensitivity benches took a coarser step. In single runs before and after them, on a development machine that other jobs shared, they cut a divide run by 36 to 72%, a sensitivity run by 75 to 83% and a stage run by 42%, with every figure unchanged without mismatch (design failure log). The divide-by-8 path then added 44 MOSFETs to every whole-circuit bench, 16 divide and duty runs and the mode_change bench, so CI stays over its aim, and the pending list says so.
