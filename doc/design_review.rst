@@ -181,4 +181,4 @@ The divide-by-8 path was reviewed before it was built, by the same method, again
      - The run-time budget left out that about 54 more MOSFETs on the top's 117 slow every whole-circuit bench by about 46%, and that mode_change costs 130 to 220 s a run. CI would take 45 to 57 minutes.
      - serious
      - Tails of the buffer, div2b and the replica written as one unit finger with m copies and mult set to the count, so they keep the whole tail's mismatch spread. The tails of the select and the mux are written with m alone, which overstates their mismatch by the root of the count and bears on no row. The sensitivity bisection starts on 2 to 66 mVpp in 5 steps, with the wide bracket as its fallback. The divide and sensitivity benches cap their step at a fiftieth of an input period. The replica fault's entry on the model's current runs on the short model_current bench. Both configurations run at once.
-     - CI wall time on 8 cores and each bench's CPU time in the README: RESULT28
+     - CI wall time on 8 cores and each bench's CPU time in the README: .ci/run took 55 min 04 s and 316 CPU-minutes on a clean clone (b705c0c), against 34 to 36 min before the path. The 30 minutes are not held, and ci-time stays on the pending list.
