@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-PARAMETERS = ("fin", "vin", "ftone", "sample")
+PARAMETERS = ("fin", "vin", "ftone", "sample", "ratio")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
@@ -213,26 +213,22 @@ def mode_change_file(sweeps):
 
 
 def read_mode_change(path):
-    """Return time, div8 and out from ngspice wrdata columns: time, v(div8), time, v(out)."""
+    """Return time, div8 and out from the mode_change bench's wrdata file, one scale with named columns."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["time", "div8", "out"]:
+        raise ValueError(f"{path}: expected the columns time, div8 and out")
     rows = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
+    for fields in lines[1:]:
         try:
             numbers = [float(field) for field in fields]
         except ValueError:
-            if rows:
-                raise ValueError(f"{path}: can't read the line {line}")
-            continue
-        if len(numbers) != 4:
-            raise ValueError(f"{path}: expected four columns, found {len(numbers)}")
-        if numbers[0] != numbers[2]:
-            raise ValueError(f"{path}: the two time columns differ at {numbers[0]:g} s")
+            raise ValueError(f"{path}: can't read the line {' '.join(fields)}")
+        if len(numbers) != 3:
+            raise ValueError(f"{path}: expected three columns, found {len(numbers)}")
         rows.append(numbers)
     if len(rows) < 2:
         raise ValueError(f"{path} holds no waveform")
-    time, div8, _, out = (list(column) for column in zip(*rows))
+    time, div8, out = (list(column) for column in zip(*rows))
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise ValueError(f"{path}: time does not rise")
     return time, div8, out
@@ -319,10 +315,14 @@ def main(sweeps, signoff, out, run):
     # Supply current against frequency
     print("plotting the supply current")
     figure, axes = plot.subplots(figsize=(6, 4))
-    points = sorted((parameters["fin"], one(figures, "idd_ma", corner))
+    points = sorted((parameters.get("ratio", 4), parameters["fin"], one(figures, "idd_ma", corner))
                     for corner, parameters, figures in bench_runs(sweeps / "current", "divide"))
-    axes.plot([f / 1e9 for f, _ in points], [i for _, i in points], "o", color="C0",
-              label="tt, transistors")
+    for ratio, marker, label in [(4, "o", "tt, transistors, divide-by-4"), (8, "s", "tt, transistors, divide-by-8")]:
+        mode = [(f, i) for r, f, i in points if r == ratio]
+        if not mode:
+            raise ValueError(f"no divide-by-{ratio} current run under {sweeps / 'current'}")
+        axes.plot([f / 1e9 for f, _ in mode], [i for _, i in mode], marker, color="C0", fillstyle="none" if ratio == 8 else "full",
+                  label=label)
     sets = [model_parameters(sweeps, "tt"), model_parameters(sweeps, "tt", "model_current")]
     for div8, line, label in [(0, "-", "tt, model, divide-by-4"), (1, "--", "tt, model, divide-by-8")]:
         curve = model_curve(sets, [f for f in frequencies if f <= 3.0e9], div8)
@@ -374,15 +374,20 @@ def main(sweeps, signoff, out, run):
     print("plotting the supply-induced jitter")
     cases = []
     for corner, parameters, figures in bench_runs(signoff, "supply_jitter"):
+        # Draw a run that the bench refused as an empty, labelled slot
+        if not figures.get("tone_ps") and not figures.get("ref_tone_ps") and not figures.get("ratio"):
+            print(f"supply_jitter at {corner}, {parameters['ftone'] / 1e6:g} MHz gave no figure")
+            cases.append((CORNERS.index(corner), parameters["ftone"], corner, 0.0, 0.0, "\nno figure"))
+            continue
         cases.append((CORNERS.index(corner), parameters["ftone"], corner,
-                      one(figures, "tone_ps", corner), one(figures, "ref_tone_ps", corner)))
+                      one(figures, "tone_ps", corner), one(figures, "ref_tone_ps", corner), ""))
     cases.sort()
     figure, axes = plot.subplots(figsize=(6, 3.5))
     positions = range(len(cases))
     axes.bar([p - 0.2 for p in positions], [c[3] for c in cases], 0.4, label="Isspra")
     axes.bar([p + 0.2 for p in positions], [c[4] for c in cases], 0.4,
              label="divide-by-4 of sky130_fd_sc_hd dfxbp_1")
-    axes.set_xticks(list(positions), [f"{c[2]}\n{c[1] / 1e6:g} MHz" for c in cases], fontsize=7)
+    axes.set_xticks(list(positions), [f"{c[2]}\n{c[1] / 1e6:g} MHz{c[5]}" for c in cases], fontsize=7)
     axes.set_ylabel("TIE at the tone (ps pp)")
     axes.grid(True, axis="y", alpha=0.3)
     axes.legend(fontsize=8)

@@ -133,18 +133,17 @@ def test_mode_change_file_is_found_in_its_run_folder(tmp_path):
     folder.mkdir(parents=True)
     with pytest.raises(FileNotFoundError):
         plots.mode_change_file(tmp_path)
-    (folder / "mode_change.txt").write_text("0 0 0 0\n")
+    (folder / "mode_change.txt").write_text("time div8 out\n0 0 0\n")
     assert plots.mode_change_file(tmp_path) == folder / "mode_change.txt"
 
 
-@pytest.mark.parametrize("damage", ["three columns", "times differ", "text inside", "empty", "time falls"])
+@pytest.mark.parametrize("damage", ["two columns", "columns swapped", "text inside", "empty", "time falls"])
 def test_a_garbled_mode_change_file_fails(tmp_path, damage):
     lines = (CASES / "mode_change_wrdata.txt").read_text().splitlines()
-    if damage == "three columns":
-        lines[5] = " ".join(lines[5].split()[:3])
-    elif damage == "times differ":
-        fields = lines[5].split()
-        lines[5] = " ".join([fields[0], fields[1], "9e-9", fields[3]])
+    if damage == "two columns":
+        lines[5] = " ".join(lines[5].split()[:2])
+    elif damage == "columns swapped":
+        lines[0] = " time out div8"
     elif damage == "text inside":
         lines[5] = "Error: no such vector v(div8)"
     elif damage == "empty":
