@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The four signed-off corners (tt, ss_hot, ss_cold, ff_cold) pair slow transistors with high passives and fast transistors with low ones, at the supply that hurts each most. The specification's ranges also allow the crossings below, where transistors, passives, supply and temperature pull against each other. Each block's shortest bench was run once at every crossing with ``make crossings``, outside CI, on the cells of this revision: div2a extracted, the other blocks as schematics with their wire loads. The configuration is ``crossings/isspra_crossings.toml``, which adds these corners to the sign-off configuration.
+The four signed-off corners (tt, ss_hot, ss_cold, ff_cold) pair slow transistors with high passives and fast transistors with low ones, at the supply that hurts each most. The specification's ranges also allow the crossings below, where transistors, passives, supply and temperature pull against each other. Each block's shortest bench was run once at every crossing with ``make crossings``, outside CI, on the cells of the revision before the divide-by-8 path: div2a extracted, the other blocks as schematics with their wire loads. The divide-by-8 path's benches were run at the same crossings on the present cells, and `Divide-by-8 path`_ gives their results. The configuration is ``crossings/isspra_crossings.toml``, which adds these corners to the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +106,63 @@ Whole circuit with no input
 ---------------------------
 
 With the inputs held at 0 V behind 50 ohm (the idle bench, over 100 ns after 200 ns), div2a free-runs, because its latches regenerate with the clock pair balanced. out is then a clean clock from rail to rail, with no chatter and no mid-rail level, at 0.56 to 0.80 GHz (56 to 80 rising edges in the window) over the five crossings and at tt and ss_cold (the same bench run with `signoff sim` at those two corners), and the circuit draws 2.58 to 3.32 mA. A user who must tell a missing VCO from a running one can't rely on out stopping, and the self-test's count should be judged against the expected value rather than against zero.
+
+Divide-by-8 path
+----------------
+
+With div2c, the select and the mux in place, the divide bench at ratio 8 (0.5 and 2.0 GHz, 200 mVpp), the mode_change bench at 2.0 GHz, and the swing and loop benches, which read the new latches and carry their tails, were run once at every crossing with ``signoff sim`` on 2026-12-21, on the present cells (div2a extracted, the other blocks as schematics). Every run divided and every figure lies inside its row's limits. The buffer, div2a, div2b's own latch, the bias's start-up and the converter were not run again at the crossings with the present cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Divide by 8, 0.5 and 2.0 GHz (cycles)
+     - Supply current at 2.0 GHz, div8 high (mA)
+     - Shortest pulse over 2/fin
+     - Settle (periods of 8/fin)
+     - q2 to select (ps)
+     - Swing, every latch (mV)
+     - Phase margin (deg)
+   * - ff_hot_low
+     - 100 and 100
+     - 3.63
+     - 0.869
+     - 1.97
+     - 220
+     - 353 to 358
+     - 86.1
+   * - ss_hot_rclow
+     - 100 and 100
+     - 3.42
+     - 0.890
+     - 1.99
+     - 224
+     - 348 to 354
+     - 84.3
+   * - ss_cold_rclow
+     - 100 and 100
+     - 3.29
+     - 0.902
+     - 2.10
+     - 212
+     - 330 to 335
+     - 89.3
+   * - ff_cold_rchigh
+     - 100 and 100
+     - 3.78
+     - 0.820
+     - 1.96
+     - 243
+     - 441 to 448
+     - 86.3
+   * - ff_hot_rchigh
+     - 100 and 100
+     - 3.53
+     - 0.822
+     - 2.00
+     - 286
+     - 463 to 473
+     - 93.9
+
+The smallest swing, 330 mV at ss_cold_rclow, and the largest, 473 mV at ff_hot_rchigh, keep 30 and 27 mV from the specification's 300 and 500 mV, as before the path was added.
+
