@@ -110,7 +110,7 @@ With the inputs held at 0 V behind 50 ohm (the idle bench, over 100 ns after 200
 Divide-by-8 path
 ----------------
 
-With div2c, the select and the mux in place, the divide bench at ratio 8 (0.5 and 2.0 GHz, 200 mVpp), the mode_change bench at 2.0 GHz, and the swing and loop benches, which read the new latches and carry their tails, were run once at every crossing with ``signoff sim`` on 2026-12-21, on the present cells (div2a extracted, the other blocks as schematics). Every run divided and every figure lies inside its row's limits. The buffer, div2a, div2b's own latch, the bias's start-up and the converter were not run again at the crossings with the present cells.
+With div2c, the select and the mux in place, the divide bench at ratio 8 (0.5 and 2.0 GHz, 200 mVpp), the mode_change bench at 2.0 GHz, and the swing and loop benches, which read the new latches and carry their tails, were run once at every crossing with ``signoff sim`` on 2026-12-21, on the present cells (div2a extracted, the other blocks as schematics). Every run divided and every figure lies inside its row's limits. The stage bench of the buffer and div2a, the start-up and idle benches and the converter's duty were not run again at the crossings with the present cells.
 
 .. list-table::
    :header-rows: 1
