@@ -171,7 +171,7 @@ The divide-by-8 path was reviewed before it was built, by the same method, again
      - A low-current CML latch resolves with a time constant of 50 to 150 ps. With a single flip-flop, a div8 edge within a few ps of q3's edge leaves the master near balance after the window closes, and eight fixed phases never land there.
      - moderate
      - A CML latch transparent while q3 is low takes div8 ahead of the flip-flop, and holds while the master tracks it, so it has half a q3 period to resolve. The review proposed a latch transparent while q3 is high, which would close with the master and give it no time, so the phase was turned.
-     - ``make metastability`` at ss_hot, 2.0 GHz, 200 mVpp: div8's edge bisected against q3 to 0.14 fs. The first latch resolved within 1026 ps at worst (a fitted time constant of 73 ps), about 1 ns before the master closes, and out's shortest pulse over the search was 0.975 of 2/fin (recorded in the datasheet).
+     - ``make metastability`` at ss_hot, 2.0 GHz, 200 mVpp, div2a extracted and the other blocks as schematics: div8's edge bisected against q3 to 0.14 fs. The first latch resolved within 1026 ps at worst (a fitted time constant of 73 ps), about 1 ns before the master closes, and out's shortest pulse over the search was 0.975 of 2/fin (recorded in the datasheet).
    * - 27
      - div2b's outputs change after its clkp falls. A div2c wired as div2b toggles after q2 falls, and a select that changes sel after q3 rises switches where q2 and q3 differ, which leaves runts of 0.2 to 0.3 ns at every phase while both divide rows still pass.
      - moderate

@@ -300,3 +300,6 @@ Divide-by-8 duty row at typical only
 
 Reference refused at ss_cold and 1 MHz
    In the first sign-off run with the divide-by-8 path, the supply_jitter bench printed no ratio at ss_cold with the 1 MHz tone, because the CMOS reference's edges drifted by 1.49 ps over the 1 us window, past the bench's refusal at 1 ps. The reference's circuit did not change, and the same case printed a ratio in the sign-off run before the path was added. No fix was made, and the case stays under the open supply_jitter row.
+
+Mode-change plot read the wrong file format
+   The datasheet's plot generator was written for ngspice's default wrdata layout, four columns with the time repeated before each vector, while the mode_change bench writes one time scale with named columns (time, div8, out), so `make datasheet` stopped on the first line of the bench's file. The reader now takes the bench's layout and refuses a file whose header is not time, div8 and out in that order. The same run stopped again on the supply_jitter case that printed no figure (ss_cold, 1 MHz). That case is now drawn as an empty slot marked "no figure", and the generator prints a line saying so (`make datasheet` of 2026-12-21 on the sign-off run of 29c2bbb).

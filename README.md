@@ -98,7 +98,7 @@ A team picks this prescaler over a CMOS divider for its low supply-induced jitte
 | ff_cold | 1 MHz | 0.85 | 2.70 | 0.313 | 0.08 | 0.19 |
 | ff_cold | 10 MHz | 1.30 | 2.74 | 0.476 | 0.36 | 0.40 |
 
-The prescaler moves 0.31 to 0.49 times as much as the CMOS divider, against the 0.33 of the row, so the row is pending. At ss_cold with the 1 MHz tone the bench refused the run, because the reference's own edges drifted by 1.49 ps over the window, past its 1 ps limit. The CML path's share is now read at the mux output, the converter's input, and it is 0.08 to 0.66 ps. It read 0.14 ps at div2b's output at tt and 10 MHz before the mux was added. Nearly all of the rest is the converter's delay, which moves about 0.18 ps/mV. The attempts on the converter are in doc/failures.rst.
+The prescaler moves 0.31 to 0.49 times as much as the CMOS divider, against the 0.33 of the row, so the row is pending. At ss_cold with the 1 MHz tone the bench refused the run, because the reference's own edges drifted by 1.49 ps over the window, past its 1 ps limit. The CML path's share is now read at the mux output, the converter's input, and it is 0.08 to 0.66 ps. It read 0.14 ps at div2b's output at tt and 10 MHz in the sign-off run of 76fff29, before the mux was added. Nearly all of the rest is the converter's delay, which moved about 0.18 ps/mV in a delay probe on the schematic before the divide-by-8 path (design failure log). The attempts on the converter are in doc/failures.rst.
 
 ## Ports
 
