@@ -7,6 +7,7 @@ Replica bias loop stability
 .include ../cells/isspra_select.spice
 .include ../cells/isspra_mux.spice
 .include ../cells/isspra_d2s.spice
+.include ../cells/isspra_rail.spice
 .include ../cells/isspra_bias.spice
 
 * Defaults for a run by hand
@@ -25,7 +26,8 @@ xinbuf vdd 0 inp inn vbn ck1p ck1n isspra_inbuf
 xdiv2a vdd 0 vbn ck1p ck1n ck2p ck2n isspra_div2a
 xdiv2b vdd 0 vbn ck2p ck2n q2p q2n isspra_div2b
 xmux vdd 0 vbn q2p q2n q3p q3n selp seln qp qn isspra_mux
-xd2s vdd 0 qp qn out isspra_d2s
+xrail vdd 0 vbn vddq isspra_rail
+xd2s vdd 0 vddq vbn qp qn out isspra_d2s
 xdiv2c vdd 0 vbn q2p q2n q3p q3n isspra_div2b
 xselect vdd 0 vbn 0 q3p q3n selp seln isspra_select
 xbias vdd 0 iref fb rep vbn isspra_bias

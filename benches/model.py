@@ -15,7 +15,7 @@ POINT = re.compile(r"^point (\w+)((?: \w+=\S+)+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|no such command|unable to open|"
                    r"undefined parameter|singular matrix|cannot recover|fatal|^\s*error(?!: measure)", re.I)
-CELLS = ["isspra_inbuf", "isspra_div2a", "isspra_div2b", "isspra_d2s", "isspra_bias"]
+CELLS = ["isspra_inbuf", "isspra_div2a", "isspra_div2b", "isspra_d2s", "isspra_rail", "isspra_bias"]
 PARAMETERS = ["gain_dc", "gain_pole1", "gain_pole2", "swing_dc", "swing_pole", "clock_window",
               "clock_least", "clock_self", "clock_knee", "clock_knee_swing", "clock_floor", "clock_rise",
               "clock_limit", "delay_nom", "delay_slope", "vdd_nom"]

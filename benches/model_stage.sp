@@ -31,7 +31,8 @@ ikick 0 ck2p pulse(0 {kick} 0 10p 10p 50p)
 xbias vdd 0 iref rep rep vbn isspra_bias
 xdiv2a vdd 0 vbn ck1p ck1n ck2p ck2n isspra_div2a
 xdiv2b vdd 0 vbn ck2p ck2n q2p q2n isspra_div2b
-xd2s vdd 0 q2p q2n out isspra_d2s
+xrail vdd 0 vbn vddq isspra_rail
+xd2s vdd 0 vddq vbn q2p q2n out isspra_d2s
 cload out 0 50f
 
 .control

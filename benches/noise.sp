@@ -47,11 +47,18 @@ vqb_p qbp 0 dc {vdd-0.2} ac 1
 vqb_n qbn 0 {vdd-0.2}
 xdiv2b_s vdd 0 vbns ckbp ckbn qbp qbn isspra_div2b
 
-* Converter, with the output load
+* Converter on its rail, with the output load
 vd2s_p d2sp 0 dc {vdd-0.2} ac 1
 vd2s_n d2sn 0 {vdd-0.2}
-xd2s_s vdd 0 d2sp d2sn outs isspra_d2s
+xrail_s vdd 0 vbns vddqs isspra_rail
+xd2s_s vdd 0 vddqs vbns d2sp d2sn outs isspra_d2s
 cloads outs 0 50f
+
+* The same converter on a noiseless rail, for the rail's share
+* The control block sets vquiet to the rail's operating level.
+vquiet vddquiet 0 {vdd-0.4}
+xd2s_q vdd 0 vddquiet vbns d2sp d2sn outq isspra_d2s
+cloadq outq 0 50f
 
 .control
 * Run the whole circuit once
@@ -105,6 +112,10 @@ alter vqb_p dc = $&q2_mid
 alter vqb_n dc = $&q2_mid
 alter vd2s_p dc = $&q2_mid
 alter vd2s_n dc = $&q2_mid
+op
+let rail_level = v(vddqs)
+alter vquiet dc = $&rail_level
+echo "noise: rail at $&rail_level V"
 
 * Integrate each stage's output noise and read its density at 1 MHz
 noise v(ck1ps, ck1ns) vbufp dec 10 1k 100g
@@ -135,6 +146,11 @@ noise v(xd2s_s.an) vd2s_p lin 1 1meg 1meg
 let stage = mean(onoise_spectrum)
 set spot3 = "$&stage"
 
+* Integrate the converter's noise again on the quiet rail
+noise v(xd2s_q.an) vd2s_p dec 10 1k 100g
+let stage = onoise_total
+set quiet3 = "$&stage"
+
 * Fold the white jitter of each output edge into half the output rate and add flicker
 let slopes = vector(4)*0
 let slopes[0] = abs($slope0)
@@ -161,6 +177,9 @@ if vecmin(slopes) > 0
   echo "estimate from .noise of each stage at its crossing, not a periodic noise analysis"
   echo "pn_1mhz_dbc = $&pn_1mhz_dbc"
   echo "jitter_fs = $&jitter_fs"
+  let quiet = $quiet3
+  let rail_share_pct = 100*(totals[3]^2 - quiet^2)/totals[3]^2
+  echo "rail_share_pct = $&rail_share_pct"
 else
   echo "an edge slope was not found"
 end

@@ -35,14 +35,19 @@ ikickb 0 xdut.q2p pwl(0 0 0.5u 0 0.5001u 10u 0.5002u 0 0.75u 0 0.7501u 10u 0.750
 * Measures
 .control
 set num_threads=1
-save v(vdd) v(out) v(xdut.rep) v(xdut.vbn)
+save v(vdd) v(out) v(xdut.rep) v(xdut.vbn) v(xdut.vddq)
 
 * Ramp the supply
-* Run to 3 us so that a settle time up to the 2000 ns limit still has its 10 output periods.
-let tstop = 3u
-echo "startup: ramping vdd, transient to 3 us"
-tran 50p $&tstop 0 50p uic
-echo "startup: measuring the replica swing and the output edges"
+* The run pauses at 3 us, which leaves a settle time up to the 2000 ns limit its 10 output periods.
+* Where the later of the two settles has not been seen out by then, it goes on in steps of 2 us up
+* to 9 us, so that a late settle still gives a figure.
+let tcheck = 3u
+let tlast = 9u
+let tguard = 1u
+echo "startup: ramping vdd, transient to $&tcheck s"
+stop when time > $&tcheck
+tran 50p $&tlast 0 50p uic
+echo "startup: measuring the replica swing, vddq and the output edges"
 
 * Find the supply at 90%
 let vfinal = v(vdd)[length(v(vdd)) - 1]
@@ -51,21 +56,62 @@ let level90 = 0.9*vfinal
 let t90 = -1
 meas tran t90 when v(vdd)=$&level90 rise=1
 
-* Take the final replica swing as the mean of the last 40 ns
-let swing = v(vdd) - v(xdut.rep)
-let swing_final = 0
-let t_final = tstop - 40n
-meas tran swing_final avg swing from=$&t_final to=$&tstop
-let band = abs(swing - swing_final) - 0.02*swing_final
+let measuring = 1
+while measuring
+  let tstop = time[length(time) - 1]
+  let swing = v(vdd) - v(xdut.rep)
+  let rail = v(xdut.vddq)
+  let t_final = tstop - 40n
+  let t_before = tstop - tguard
+  let t_before_end = t_before + 40n
 
-* Find the last exit from the 2% band, which must end inside it
-let t_exit = -1
-meas tran t_exit when band=0 cross=last
-if band[length(band) - 1] > 0
-  let t_exit = -1
+  * Take each final value as the mean of the last 40 ns, and find the last exit from its 2% band,
+  * which must end inside it
+  foreach signal swing rail
+    let final_$signal = 0
+    let before_$signal = 0
+    meas tran final_$signal avg $signal from=$&t_final to=$&tstop
+    meas tran before_$signal avg $signal from=$&t_before to=$&t_before_end
+    let band = abs($signal - final_$signal) - 0.02*final_$signal
+    let exit_$signal = -1
+    meas tran exit_$signal when band=0 cross=last
+    if band[length(band) - 1] > 0
+      let exit_$signal = -1
+    end
+
+    * Seen out: the exit lies a microsecond and 10 output periods before the end, over which the
+    * signal moved by under a fifth of its band
+    let moved = abs(final_$signal - before_$signal)
+    let seen_$signal = 1
+    if (exit_$signal lt 0) | (exit_$signal gt tstop - tguard - 10*ratio*period_in)
+      let seen_$signal = 0
+    end
+    if moved gt 0.2*0.02*final_$signal
+      let seen_$signal = 0
+    end
+  end
+  let seen_out = seen_swing & seen_rail
+  let t_exit = exit_swing
+  if exit_rail gt t_exit
+    let t_exit = exit_rail
+  end
+  if (exit_swing lt 0) | (exit_rail lt 0)
+    let t_exit = -1
+  end
+
+  * Go on while a settle is not seen out
+  if seen_out | (tstop ge tlast - 1n)
+    let measuring = 0
+  else
+    let tcheck = tstop + 2u
+    echo "startup: settle not seen out by $&tstop s, transient on to $&tcheck s"
+    delete all
+    stop when time > $&tcheck
+    resume
+  end
 end
 
-* Check 8 output cycles after the first rising edge past the exit
+* Check 8 output cycles after the first rising edge past the later exit
 let ok = 0
 let t0 = -1
 if t_exit > 0
@@ -89,18 +135,40 @@ while k <= 8
   let k = k + 1
 end
 
-* Print the settle time only for a dividing output
+* Print the settle times only for a dividing output
+* Each is counted from the supply's 90% point, and is zero where it came before it. Where the
+* run ended before a settle was seen out, the figure is the time to the end of the run, a
+* lower bound.
 let vbn_final = v(xdut.vbn)[length(v(xdut.vbn)) - 1]
-let swing_mv = 1000*swing_final
-echo "startup: final vbn $&vbn_final V, replica swing $&swing_mv mV"
+let swing_mv = 1000*final_swing
+echo "startup: final vbn $&vbn_final V, replica swing $&swing_mv mV, vddq $&final_rail V"
 if ok > 0
-  let settle_ns = 1e9*(t_exit - t90)
-  if settle_ns < 0
-    let settle_ns = 0
+  if seen_out = 0
+    echo "startup: settle not seen out by the end of the run at $&tstop s, figures are lower bounds"
+  end
+  let settle_swing_ns = 1e9*(exit_swing - t90)
+  let settle_rail_ns = 1e9*(exit_rail - t90)
+  if seen_swing = 0
+    let settle_swing_ns = 1e9*(tstop - t90)
+  end
+  if seen_rail = 0
+    let settle_rail_ns = 1e9*(tstop - t90)
+  end
+  if settle_swing_ns < 0
+    let settle_swing_ns = 0
+  end
+  if settle_rail_ns < 0
+    let settle_rail_ns = 0
+  end
+  let settle_ns = settle_swing_ns
+  if settle_rail_ns > settle_ns
+    let settle_ns = settle_rail_ns
   end
   echo "settle_ns = $&settle_ns"
+  echo "settle_swing_ns = $&settle_swing_ns"
+  echo "settle_rail_ns = $&settle_rail_ns"
 else
-  echo "output not dividing after the swing settled, no settle time"
+  echo "output not dividing after the swing and vddq settled, no settle time"
 end
 .endc
 

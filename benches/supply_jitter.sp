@@ -10,10 +10,9 @@ Supply jitter bench
 .param tsettle=200n step_fraction=0.01
 
 * Run length
-* The fit spans at least one tone period and at least 400 ns, and its edges sample a whole number
-* of tone periods evenly, so that the tone's sine and cosine are orthogonal over them. vbn's tone is read by projection, which
-* needs a whole number of tone periods, as at 1 and 10 MHz.
-.param window={max(1/ftone, 400n)}
+* The window is a whole number of tone periods and at least 400 ns. The control section refuses a
+* tone whose periods the output edges do not sample evenly, or one at or above their Nyquist rate.
+.param window={max(ceil(400n*ftone - 1e-6), 1)/ftone}
 .csparam fin={fin} ftone={ftone} vth={vdd/2} tsettle={tsettle} window={window}
 .csparam tstep={step_fraction/fin} tstop={tsettle + window + 8/fin}
 
@@ -50,36 +49,68 @@ cloadref outref 0 50f
 .ic v(xdut.ck2p)={vdd-0.35} v(xdut.ck2n)={vdd-0.45} v(xdut.q2p)={vdd-0.15} v(xdut.q2n)={vdd-0.25}
 
 .control
-save v(out) v(outref) v(xdut.qp) v(xdut.qn) v(xdut.vbn)
+* Check that the edges sample whole tone periods evenly
+let period = 4/fin
+let count = floor(window/period + 0.5)
+let periods_in_window = window*ftone
+if abs(count*period - window) gt 1e-6*window
+  echo "supply_jitter: error: a window of $&periods_in_window periods of $&ftone Hz is not a whole number of output periods"
+  quit 1
+end
+if ftone ge fin/8
+  echo "supply_jitter: error: tone at $&ftone Hz is not below the output edges' Nyquist rate"
+  quit 1
+end
+
+save v(out) v(outref) v(xdut.qp) v(xdut.qn) v(xdut.vbn) v(xdut.vddq)
 echo "supply_jitter: transient to $&tstop s, tone at $&ftone Hz"
 tran $&tstep $&tstop
+
+* Refuse a deck without the quiet rail
+let rail_points = 0
+let rail_points = length(v(xdut.vddq))
+if rail_points = 0
+  echo "supply_jitter: error: no node xdut.vddq"
+  quit 1
+end
 
 * Signals whose rising zero crossings are timed
 let prescaler = v(out) - vth
 let reference = v(outref) - vth
 let divider = v(xdut.qp) - v(xdut.qn)
 
-let period = 4/fin
-let count = floor(window/period + 0.5)
 let omega = 2*pi*ftone
 let tend = tsettle + window
 let valid = 1
 
+* Fit the tone's second harmonic beside it, aliased where it lies above the edges' Nyquist rate
+* Over one tone period the harmonic is not orthogonal to the drift term. Without it the reference
+* read 1.4 ps of drift at ss_cold and 1 MHz, and the same one tone period later, so it was no slow
+* settling. A tone whose harmonic aliases onto itself or onto a constant is refused.
+let terms = 6
+
 foreach signal prescaler reference divider
   * Time the rising crossings, one an output period
+  * A measure prints its result with seven digits and keeps only those, which is 1 ps at 1 us, so
+  * each crossing is measured as a delay from a start on a 0.1 ns grid that prints exactly. A
+  * crossing within a time step of the start is misplaced by picoseconds, so a first crossing less
+  * than 0.1/fin after tsettle is skipped.
   echo "supply_jitter: timing $signal"
   let times = vector(count)*0 - 1
   let tfrom = tsettle
   let k = 0
   while k < count
-    let edge = -1
-    meas tran edge when $signal=0 rise=1 from=$&tfrom
-    if edge lt 0
+    let delay = -1
+    meas tran delay trig at=$&tfrom targ $signal val=0 rise=1 td=$&tfrom
+    if delay le 0
       break
     end
-    let times[k] = edge
-    let tfrom = edge + 0.1/fin
-    let k = k + 1
+    let edge = tfrom + delay
+    if edge ge tsettle + 0.1/fin
+      let times[k] = edge
+      let k = k + 1
+    end
+    let tfrom = 1e-10*ceil(1e10*(edge + 0.1/fin))
   end
 
   * Check one crossing an output period
@@ -94,48 +125,43 @@ foreach signal prescaler reference divider
     echo "$signal does not cross once every 4/fin after $&tsettle s"
     let valid = 0
     let tone_$signal = -1
+    let harmonic_$signal = -1
     let pp_$signal = -1
     let drift_$signal = 0
   else
-    * Fit offset, drift and the tone's sine and cosine to the error against ideal edges
+    * Fit offset, drift, the tone and its second harmonic to the error against ideal edges
     let index = vector(count)
     let error = 1e12*(times - times[0] - index*period)
-    let ramp = 2*index/(count - 1) - 1
-    let sine = sin(omega*times)
-    let cosine = cos(omega*times)
-    let gram = vector(16)*0
-    let gram[0] = count
-    let gram[1] = mean(ramp)*count
-    let gram[2] = mean(sine)*count
-    let gram[3] = mean(cosine)*count
-    let gram[5] = mean(ramp*ramp)*count
-    let gram[6] = mean(ramp*sine)*count
-    let gram[7] = mean(ramp*cosine)*count
-    let gram[10] = mean(sine*sine)*count
-    let gram[11] = mean(sine*cosine)*count
-    let gram[15] = mean(cosine*cosine)*count
-    let gram[4] = gram[1]
-    let gram[8] = gram[2]
-    let gram[9] = gram[6]
-    let gram[12] = gram[3]
-    let gram[13] = gram[7]
-    let gram[14] = gram[11]
-    let rhs = vector(4)*0
-    let rhs[0] = mean(error)*count
-    let rhs[1] = mean(ramp*error)*count
-    let rhs[2] = mean(sine*error)*count
-    let rhs[3] = mean(cosine*error)*count
+    let basis0 = index*0 + 1
+    let basis1 = 2*index/(count - 1) - 1
+    let basis2 = sin(omega*times)
+    let basis3 = cos(omega*times)
+    let basis4 = sin(2*omega*times)
+    let basis5 = cos(2*omega*times)
+    let gram = vector(terms*terms)*0
+    let rhs = vector(terms)*0
+    foreach row 0 1 2 3 4 5
+      let rhs[$row] = mean(basis$row*error)*count
+      foreach column 0 1 2 3 4 5
+        let gram[terms*$row + $column] = mean(basis$row*basis$column)*count
+      end
+    end
 
     * Solve the normal equations by elimination
+    let solvable = 1
     let i = 0
-    while i < 4
-      let pivot = gram[5*i]
+    while i < terms
+      let pivot = gram[(terms + 1)*i]
+      if pivot le 1e-6*count
+        let solvable = 0
+        break
+      end
       let r = i + 1
-      while r < 4
-        let factor = gram[4*r + i]/pivot
+      while r < terms
+        let factor = gram[terms*r + i]/pivot
         let c = i
-        while c < 4
-          let gram[4*r + c] = gram[4*r + c] - factor*gram[4*i + c]
+        while c < terms
+          let gram[terms*r + c] = gram[terms*r + c] - factor*gram[terms*i + c]
           let c = c + 1
         end
         let rhs[r] = rhs[r] - factor*rhs[i]
@@ -143,23 +169,29 @@ foreach signal prescaler reference divider
       end
       let i = i + 1
     end
-    let coef = vector(4)*0
-    let i = 3
-    while i ge 0
-      let total = rhs[i]
-      let c = i + 1
-      while c < 4
-        let total = total - gram[4*i + c]*coef[c]
-        let c = c + 1
+    let coef = vector(terms)*0
+    if solvable
+      let i = terms - 1
+      while i ge 0
+        let total = rhs[i]
+        let c = i + 1
+        while c < terms
+          let total = total - gram[terms*i + c]*coef[c]
+          let c = c + 1
+        end
+        let coef[i] = total/gram[(terms + 1)*i]
+        let i = i - 1
       end
-      let coef[i] = total/gram[5*i]
-      let i = i - 1
+    else
+      echo "supply_jitter: error: the fit of $signal is singular at a tone of $&ftone Hz"
+      quit 1
     end
 
     * Keep the tone amplitude, the drift over the window and the peak-to-peak error
     let tone_$signal = sqrt(coef[2]^2 + coef[3]^2)
+    let harmonic_$signal = sqrt(coef[4]^2 + coef[5]^2)
     let drift_$signal = 2*coef[1]
-    let residual = error - coef[0] - coef[1]*ramp
+    let residual = error - coef[0] - coef[1]*basis1
     let pp_$signal = vecmax(residual) - vecmin(residual)
 
     * Refuse a signal that still drifts
@@ -188,25 +220,40 @@ if valid
   echo "ref_tone_ps = $&ref_tone_ps"
   echo "cml_tone_ps = $&cml_tone_ps"
   echo "drift_ps = $&drift_ps"
+  echo "ref_drift_ps = $&drift_reference"
+  if 2*ftone lt fin/8
+    let harmonic_ps = harmonic_prescaler
+    let ref_harmonic_ps = harmonic_reference
+    echo "harmonic_ps = $&harmonic_ps"
+    echo "ref_harmonic_ps = $&ref_harmonic_ps"
+  end
   if ref_tone_ps gt 0
     echo "ratio = $&ratio"
   end
 
-  * Ripple of vbn over the window, whole and at the tone
-  let vbn_max = -1
-  let vbn_min = -1
-  meas tran vbn_max max v(xdut.vbn) from=$&tsettle to=$&tend
-  meas tran vbn_min min v(xdut.vbn) from=$&tsettle to=$&tend
-  let vbn_sine = v(xdut.vbn)*sin(omega*time)
-  let vbn_cosine = v(xdut.vbn)*cos(omega*time)
-  let vbn_in = 0
-  let vbn_quad = 0
-  meas tran vbn_in integ vbn_sine from=$&tsettle to=$&tend
-  meas tran vbn_quad integ vbn_cosine from=$&tsettle to=$&tend
-  let vbn_pp_mv = 1000*(vbn_max - vbn_min)
-  let vbn_tone_mvpp = 4000*sqrt(vbn_in^2 + vbn_quad^2)/window
+  * Ripple of vbn and vddq over the window, whole and at the tone
+  foreach rail vbn vddq
+    let rail_max = -1
+    let rail_min = -1
+    meas tran rail_max max v(xdut.$rail) from=$&tsettle to=$&tend
+    meas tran rail_min min v(xdut.$rail) from=$&tsettle to=$&tend
+    let rail_sine = v(xdut.$rail)*sin(omega*time)
+    let rail_cosine = v(xdut.$rail)*cos(omega*time)
+    let rail_in = 0
+    let rail_quad = 0
+    meas tran rail_in integ rail_sine from=$&tsettle to=$&tend
+    meas tran rail_quad integ rail_cosine from=$&tsettle to=$&tend
+    let pp_mv_$rail = 1000*(rail_max - rail_min)
+    let tone_mvpp_$rail = 4000*sqrt(rail_in^2 + rail_quad^2)/window
+  end
+  let vbn_pp_mv = pp_mv_vbn
+  let vbn_tone_mvpp = tone_mvpp_vbn
+  let vddq_pp_mv = pp_mv_vddq
+  let vddq_tone_mvpp = tone_mvpp_vddq
   echo "vbn_pp_mv = $&vbn_pp_mv"
   echo "vbn_tone_mvpp = $&vbn_tone_mvpp"
+  echo "vddq_pp_mv = $&vddq_pp_mv"
+  echo "vddq_tone_mvpp = $&vddq_tone_mvpp"
 end
 .endc
 

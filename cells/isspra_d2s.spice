@@ -1,47 +1,55 @@
 * Isspra differential to CMOS converter
 
-.subckt isspra_d2s vdd vss inp inn out
+.subckt isspra_d2s vdd vss vddq vbn inp inn out
 
 * Input coupling, bottom plate on the input
 xcap_p gp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF passes 78% of the input swing to the gates
 xcap_n gn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Gate bias from the amplifier's own bias node
-* div2b's outputs cross at vdd - I R / 2, where the pfet pair would carry nothing, so both gates sit at
-* the bias node instead. Equal resistors keep the gate difference at zero mean.
-xbias_p gp bias vss sky130_fd_pr__res_high_po w=0.35 l=100   ; 100 kOhm, 26 to 28 ns with the coupling cap and gates
+* Gate bias
+* div2b's common mode rides on vdd and reaches both gates above this corner, near 7 MHz. The pair rejects
+* it, and 25 kOhm raised the supply_jitter ratio at tt, 10 MHz from 0.199 to 0.254.
+xbias_p gp bias vss sky130_fd_pr__res_high_po w=0.35 l=100   ; 100 kOhm
 xbias_n gn bias vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* Self-biased complementary amplifier
-* The output node keeps the name an, where the noise bench reads the converter.
-xpair_np bias gp nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16   ; the converter draws 0.4 mA at 2.0 GHz in, tt
-xpair_nn an gn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-xpair_pp bias gp psrc vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16   ; shortest LVT pfet
-* The output-side pfet is 10% wider than its partner, about 6 mV of built-in offset, so that an idle
-* amplifier leans high and the keeper below can hold the inverters at the rails.
-xpair_pn an gn psrc vdd sky130_fd_pr__pfet_01v8_lvt w=19.8 l=0.35 nf=2 ad=2.871 as=5.742 pd=20.38 ps=40.76
-xtail_n nsrc bias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16   ; drops 0.15 V at tt
-xtail_p psrc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74   ; drops 0.17 V at tt
+* Bias divider on vddq
+xdivider1 vddq divider1 vss sky130_fd_pr__res_high_po w=0.35 l=30   ; seven units, 7 uA, bias at 5/7 of vddq
+xdivider2 divider1 bias vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdivider3 bias divider3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdivider4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdivider5 divider4 divider5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdivider6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdivider7 divider6 vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdecouple bias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; 0.8 pF
 
-* Output inverters
-xinv_n sq an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; LVT nfets cut the delay's supply sensitivity by a tenth
-xinv_p sq an vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xdriver_n out sq vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16   ; 10 to 90% in 66 ps up and 56 ps down into 50 fF at tt
-xdriver_p out sq vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32   ; duty 49.3 to 51.7% over the corners with mismatch
+* Differential pair with a mirror load
+* The mirror sits on the gp side, so an rises with inp.
+xpair_p mirror gp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xpair_n an gn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xload_p mirror mirror vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; narrow, so the mirror node turns quickly
+xload_n an mirror vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* The tail copies the replica's unit finger. The copies share one mismatch draw, which moves only the
+* amplifier's current.
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8   ; eight unit fingers, 0.23 mA
 
-* Keeper on sq
-xkeeper_n sq out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; under a tenth of the squaring inverter
-xkeeper_p sq out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Squaring inverter
+xinv_n sq an vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=1.83 ps=3.66
+xinv_p sq an vddq vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16   ; trip point above an's centre, 207 ps to a rising and 219 ps to a falling out at tt
+
+* Driver
+* The driver sits on vddq, so out swings from vss to vddq. On vdd its pfet's drive moved out's rising
+* edge with the supply, and the supply_jitter ratio at tt, 10 MHz read 0.244 against 0.125 on vddq.
+xdriver_n out sq vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xdriver_p out sq vddq vddq sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Wire loads and MIM bottom plates
-* The bottom plates (metal 3 to substrate, 10.4 um square) are estimates and go with the wire loads
-* when the block is drawn.
 cbottom_inp inp vss 3f
 cbottom_inn inn vss 3f
 cw_gp gp vss 1f
 cw_gn gn vss 1f
 cw_bias bias vss 2f
 cw_an an vss 1f
+cw_mirror mirror vss 1f
 cw_sq sq vss 2f
 cw_out out vss 2f
 

@@ -7,6 +7,7 @@
 .include isspra_mux.spice
 .include isspra_d2s.spice
 .include isspra_bias.spice
+.include isspra_rail.spice
 
 .subckt isspra_top vdd vss inp inn iref div8 out
 
@@ -15,7 +16,7 @@ xinbuf vdd vss inp inn vbn ck1p ck1n isspra_inbuf
 xdiv2a vdd vss vbn ck1p ck1n ck2p ck2n isspra_div2a
 xdiv2b vdd vss vbn ck2p ck2n q2p q2n isspra_div2b
 xmux vdd vss vbn q2p q2n q3p q3n selp seln qp qn isspra_mux
-xd2s vdd vss qp qn out isspra_d2s
+xd2s vdd vss vddq vbn qp qn out isspra_d2s
 
 * Divide-by-8 path
 * div2c is a second div2b. A div2c at half of div2b's current saves 0.18 mA but moved the select's
@@ -26,5 +27,6 @@ xselect vdd vss vbn div8 q3p q3n selp seln isspra_select
 
 * Replica bias, loop closed at the top
 xbias vdd vss iref rep rep vbn isspra_bias
+xrail vdd vss vbn vddq isspra_rail
 
 .ends isspra_top

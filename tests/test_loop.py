@@ -12,6 +12,7 @@ TWO_POLE = {
     "isspra_select": "loop_idle_select_mux.spice",
     "isspra_mux": None,
     "isspra_d2s": None,
+    "isspra_rail": None,
 }
 
 

@@ -28,6 +28,10 @@ routp outp vss 1k
 routn outn vss 1k
 .ends isspra_div2b
 
-.subckt isspra_d2s vdd vss inp inn out
+.subckt isspra_d2s vdd vss vddq vbn inp inn out
 rout out vss 1k
 .ends isspra_d2s
+
+.subckt isspra_rail vdd vss vbn vddq
+rvddq vddq vss 1k
+.ends isspra_rail

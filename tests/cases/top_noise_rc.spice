@@ -39,20 +39,30 @@ routp outp vss 1k
 routn outn vss 1k
 .ends isspra_div2b
 
-.subckt isspra_d2s vdd vss inp inn out
+* The converter adds its rail's voltage to its own output
+.subckt isspra_d2s vdd vss vddq vbn inp inn out
 rinp inp vss 1k
 rinn inn vss 1k
 vsa sa vss sin(0 0.4 {fin/4})
-ra sa an 1k
-ca an vss 100f
+ra sa own 1k
+ca own vss 100f
+erail an own vddq vss 1
 rout out vss 1k
 .ends isspra_d2s
+
+* The rail is a noisy resistor into a capacitor three times the converter's
+.subckt isspra_rail vdd vss vbn vddq
+vlevel level vss 1.4
+rr level vddq 10k
+cr vddq vss 300f
+.ends isspra_rail
 
 .subckt isspra_top vdd vss inp inn iref div8 out
 xinbuf vdd vss inp inn vbn ck1p ck1n isspra_inbuf
 xdiv2a vdd vss vbn ck1p ck1n ck2p ck2n isspra_div2a
 xdiv2b vdd vss vbn ck2p ck2n q2p q2n isspra_div2b
-xd2s vdd vss q2p q2n out isspra_d2s
+xrail vdd vss vbn vddq isspra_rail
+xd2s vdd vss vddq vbn q2p q2n out isspra_d2s
 xbias vdd vss iref rep rep vbn isspra_bias
 * Pin terminations
 rterminp inp vss 1k

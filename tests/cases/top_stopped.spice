@@ -2,6 +2,9 @@
 .subckt isspra_top vdd vss inp inn iref div8 out
 rhigh vdd out 20k
 rlow out vss 10k
+* vddq, which the start-up bench reads
+rvddqhigh vdd vddq 1k
+rvddqlow vddq vss 4k
 * Divider nets that the duty bench kicks
 rck2p ck2p vss 1k
 rck2n ck2n vss 1k
