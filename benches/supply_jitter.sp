@@ -83,11 +83,17 @@ let omega = 2*pi*ftone
 let tend = tsettle + window
 let valid = 1
 
-* Fit the tone's second harmonic beside it, aliased where it lies above the edges' Nyquist rate
-* Over one tone period the harmonic is not orthogonal to the drift term. Without it the reference
-* read 1.4 ps of drift at ss_cold and 1 MHz, and the same one tone period later, so it was no slow
-* settling. A tone whose harmonic aliases onto itself or onto a constant is refused.
+* Fit the tone's second and third harmonics beside it
+* Over one tone period a harmonic's sine is not orthogonal to the drift term. Without the second the
+* reference read 1.4 ps of drift at ss_cold and 1 MHz, and the same one tone period later, so it was
+* no slow settling, and without the third it still read 1.2 ps there. The second is fitted at its
+* alias where it lies above the edges' Nyquist rate, and a tone whose second harmonic aliases onto
+* itself or onto a constant is refused. The third is fitted only below the Nyquist rate, because at
+* 50 MHz the edges sample five phases of the tone and it aliases onto the second.
 let terms = 6
+if 3*ftone lt fin/8
+  let terms = 8
+end
 
 foreach signal prescaler reference divider
   * Time the rising crossings, one an output period
@@ -138,12 +144,18 @@ foreach signal prescaler reference divider
     let basis3 = cos(omega*times)
     let basis4 = sin(2*omega*times)
     let basis5 = cos(2*omega*times)
+    let basis6 = sin(3*omega*times)
+    let basis7 = cos(3*omega*times)
     let gram = vector(terms*terms)*0
     let rhs = vector(terms)*0
-    foreach row 0 1 2 3 4 5
-      let rhs[$row] = mean(basis$row*error)*count
-      foreach column 0 1 2 3 4 5
-        let gram[terms*$row + $column] = mean(basis$row*basis$column)*count
+    foreach row 0 1 2 3 4 5 6 7
+      if $row lt terms
+        let rhs[$row] = mean(basis$row*error)*count
+        foreach column 0 1 2 3 4 5 6 7
+          if $column lt terms
+            let gram[terms*$row + $column] = mean(basis$row*basis$column)*count
+          end
+        end
       end
     end
 

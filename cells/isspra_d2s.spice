@@ -28,19 +28,28 @@ xpair_p mirror gp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 a
 xpair_n an gn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xload_p mirror mirror vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; narrow, so the mirror node turns quickly
 xload_n an mirror vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* The tail copies the replica's unit finger. The copies share one mismatch draw, which moves only the
-* amplifier's current.
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8   ; eight unit fingers, 0.23 mA
+* The input's common mode rides on vdd and moves the tail's drain. Fingers of the replica's 0.5 um
+* length changed the tail current with it, and the amplifier's delay followed the supply, so the tail
+* is twice as long. Its copies share one mismatch draw, which moves only the amplifier's current.
+* While the mirror is off, the tail node falls almost to vss, and the charge it takes back from the
+* pair on the next edge depends on the gates' common mode. Two fingers share each drain to halve the
+* tail's junction, which took the supply_jitter ratio at tt, 10 MHz from 0.215 to 0.171.
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=16 m=16   ; sixteen pairs of 2 by 1 um fingers on vbn
 
 * Squaring inverter
-xinv_n sq an vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=1.83 ps=3.66
-xinv_p sq an vddq vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16   ; trip point above an's centre, 207 ps to a rising and 219 ps to a falling out at tt
+* A standard Vt pull-up is limited by its threshold and the pull-down by its mobility, so the trip
+* point rose at ss_hot and fell at ss_cold, and the duty read 44.3% at ss_hot against 49.8% at
+* ss_cold. A low Vt pull-up, like the pull-down, is limited by its mobility.
+xinv_n sq an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; standard Vt, sized against the pull-up for 50% duty at tt
+xinv_p sq an vddq vddq sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   ; low Vt, so the trip point holds over temperature
 
 * Driver
 * The driver sits on vddq, so out swings from vss to vddq. On vdd its pfet's drive moved out's rising
 * edge with the supply, and the supply_jitter ratio at tt, 10 MHz read 0.244 against 0.125 on vddq.
-xdriver_n out sq vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-xdriver_p out sq vddq vddq sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* out is read at vdd/2, above the middle of its swing. A standard pfet here has little gate drive at
+* 1.27 V, and out crossed vdd/2 late enough to give 44.8% duty at ss_cold.
+xdriver_n out sq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; standard Vt, so the fall slows at the slow corners as the rise does
+xdriver_p out sq vddq vddq sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; low Vt keeps the rise fast at 1.27 V, 110 ps 10 to 90% at ss_cold
 
 * Wire loads and MIM bottom plates
 cbottom_inp inp vss 3f

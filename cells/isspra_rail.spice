@@ -65,8 +65,16 @@ xsw_n sw latebar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xbleed vddq vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; one replica tail finger, 29 uA, so the follower never runs empty
 
 * Decoupling
-xcq1 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; two units, 4 pF against the converter's edges
+* The converter's driver takes out's charge from vddq at every edge. With 4 pF vddq rippled by 31 mVpp
+* at ff_cold, as wide as the start-up bench's 2% band, so that bench never saw the rail settle.
+xcq1 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; eight units, 16 pF against the driver's edges
 xcq2 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcq3 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcq4 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcq5 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcq6 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcq7 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcq8 vddq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * Wire loads
 * The follower's junction areas take the 1.8 V devices' 0.29 um diffusion, an estimate until it is drawn.

@@ -139,6 +139,41 @@ A lower gate resistance cost the duty margin
 
    The reference's fitted tone is not steady at ss_cold. At 10 MHz it read 15.62 ps in one run and 19.09 ps in another that differed only in the converter, while the prescaler's tone read 6.15 and 6.29 ps, so the ratio there carries about 20% of numerical error.
 
+Quiet rail and converter on it
+------------------------------
+
+The entries of this section come from development runs on the schematic with div2a extracted, with `signoff sim` one bench at one corner: the rail bench, the converter's own operating point, and supply_jitter, duty and divide runs of the whole circuit with private variants of the rail or the converter. Where a run used an ideal rail in place of isspra_rail, the entry says so.
+
+A short native follower passed the tone
+   The nfet_03v3_nvt follower at W = 40 um and L = 0.5 um, with its gate at vdd, sat in triode at ss_hot and passed 0.56 of a drain tone to vddq. A gate 0.2 to 0.3 V below vdd saturated it, but its short channel still passed 0.14 to 0.16. At L = 0.9 um, the longest that the PDK bins for the device, its threshold is about 0.3 V higher, which keeps it saturated with its gate at vdd at every corner, and it passes 0.055 to 0.07. The follower is 160 um wide at L = 0.9 um, and the gate needs no drop below vdd. The 5 V native device passed under 0.013 but left vddq at 1.08 to 1.19 V at 1.62 V.
+
+An LVT start-up switch would leak into the filter
+   Released, the switch across the gate filter's resistor has its gate and source at vdd. An LVT pfet of the needed strength conducts 52 nS there at ss_hot, 2% of the filter resistor's conductance, so the switch is an HVT pfet (0.15 pS at ss_hot).
+
+The rail's rejection read at a static operating point
+   An AC analysis of the rail at its operating point, with the converter resting in one state, read 0.26 to 1.41 mVpp on vddq at 50 MHz over the corners, against 0.59 to 1.06 mVpp with the converter running. The running converter draws its current in pulses and takes its input's common mode from vdd, which partly cancels vddq's own tone. The rail bench runs a transient with the converter toggling at 125 MHz.
+
+Slow inverters on vddq
+   The first converter on vddq squared its amplifier's output with an inverter of a 1.5 um nfet and a 4.5 um pfet, which took 173 ps to a rising and 291 ps to a falling out at tt (1.38 V on the ideal rail). A 3 um and 9 um inverter took 171 and 251 ps, and a chain of four tapered inverters 288 and 357 ps, because each stage on 1.38 V took 50 to 90 ps. One squaring inverter of 2.5 and 12 um with narrower mirror pfets took 207 and 219 ps.
+
+A lower gate resistance raised the ratio
+   25 kOhm gate bias resistors (a corner near 29 MHz) in place of 100 kOhm raised the supply_jitter ratio at tt and 10 MHz from 0.199 to 0.254, with the converter on the ideal rail and its driver on vdd. The 100 kOhm resistors stay.
+
+The driver on vdd set the ratio
+   With the driver on vdd, out's rising edge is pulled up by a pfet whose drive follows vdd. On isspra_rail at tt and 10 MHz the ratio read 0.244 with the driver on vdd and 0.125 with it on vddq, and 0.199 and 0.075 on the ideal rail. The driver moved onto vddq, so out swings from vss to vddq.
+
+The converter's tail passed the input's common mode
+   With the driver on vddq, the ratio at ff_cold and 50 MHz read 0.426, over the row's 0.33. Probes at that case split it. With vddq ideal it read 0.46, so the rail was not the cause. With the converter's input common mode removed (its gates driven by a differential copy of the mux output, the real converter kept on the mux as a load) it read 0.32, and with vbn ideal as well 0.316. The input's common mode, which rides on vdd and passes the AC coupling above 7 MHz, moved the tail's drain, and the tail of 0.5 um fingers changed its current with it, so the amplifier's delay followed the supply. A tail of sixteen 1 um fingers, with the vbn decoupling below, read 0.116 there, and 0.037 to 0.196 over the four corners at 1, 10 and 50 MHz. Once the squaring inverter was resized for the duty cycle below, tt read 0.215 at 10 MHz and 0.234 at 50 MHz. Pairing the tail's fingers on shared drains, which halves the drain junction that the common mode charges at every edge, brought tt to 0.171 and 0.223, and the resized inverter to 0.162 and 0.173.
+
+Duty cycle read at vdd/2 from a swing to vddq
+   With the driver moved onto vddq, out swings to vddq but is read at vdd/2, as the logic on vdd reads it, and the standard pfets on vddq have little gate drive at 1.27 V. The duty bench read 44.8 to 45.6% at ss_cold and 45.3 to 46.1% at ss_hot (two mismatch samples). An LVT driver pfet (20 um, L = 0.35 um) halved out's rise at ss_cold (213 to 110 ps) but put ff_cold at 52.7 to 53.7%, and standard nfets in the driver and the squaring inverter, which slow the falls at the slow corners as the rises slow, left ss_hot at 46.5 to 47.3% over six samples.
+
+The squaring inverter's trip moved with temperature
+   With the long tail the duty cycle fell to 44.4 to 45.1% at ss_hot. The squaring inverter's standard pfet is set by its threshold and its nfet by mobility, so its trip point moved with temperature, and sq's fall lost 40 ps at ss_hot while its rise lost 52 ps at ss_cold. An LVT pfet (6 um, L = 0.35 um) with a 4 um standard nfet holds the trip, and the duty bench reads 49.4 to 52.1% over the four corners with six samples. A 4 um LVT pfet sat too high (53.4% at tt and ss_hot), and a wider standard nfet alone moved every corner by about a point and kept the 6-point spread.
+
+vbn's tone at 50 MHz
+   vbn carried 0.71 mVpp at ff_cold and 50 MHz against 0.40 mVpp at 10 MHz, and the CML path's share of out's tone (cml_tone_ps) follows it. 2.9 pF of decoupling in place of 1 pF cut vbn's tone to 0.48 mVpp and cml_tone_ps from 0.61 to 0.52 ps. The loop bench then read a phase margin of 78 to 85 degrees (5 pF gave 70 to 78).
+
 Benches
 -------
 
@@ -183,6 +218,15 @@ Swing read on a rising clock
 
 A deck run by hand at the wrong supply
    A loop deck run by hand with the corner's settings put ahead of it ran every corner at 1.8 V, because the deck's own default of vdd came later and won. Hand copies of a deck must drop its default of vdd.
+
+Edge times rounded to seven digits
+   A measure keeps its result to seven significant digits, so the supply_jitter bench's edge times were rounded to 0.1 ps before 1 us and to 1 ps after it. Each crossing is now measured as a delay from a start on a 0.1 ns grid, which prints exactly. At tt and 1 MHz the old deck read a tone of 1.747 ps and a ratio of 0.326, and the new one 1.764 ps and 0.330 on the same circuit.
+
+Harmonics of the tone read as drift
+   At ss_cold and 1 MHz the reference divider's fit read 1.43 ps of drift in a window from 200 ns and 1.50 ps in one from 1200 ns, one tone period later, while its slope over both periods was 0.18 ps. Over one tone period a harmonic's sine is not orthogonal to the drift term, and the reference's delay is least linear in vdd at ss_cold. The fit now carries the second harmonic at every tone and the third where it lies below the edges' Nyquist rate. With the second alone the reference still read 1.2 ps of drift in a later run there, and with the third 0.27 ps, its residual falling from 0.46 to 0.15 ps rms.
+
+A crossing at the start of a measure
+   On a stand-in, a crossing within one time step of a measure's start was placed 3.5 ps off. The bench skips a first crossing that lies less than 0.1/fin after the settle time.
 
 Layout of div2a
 ---------------

@@ -112,6 +112,16 @@ def test_low_tone_harmonic_is_not_drift(bench):
     assert figures["ratio"] == [pytest.approx(1/3, rel=0.03)]
 
 
+@pytest.mark.parametrize("third", ["1p", "-1p"])
+def test_low_tone_third_harmonic_is_not_drift(bench, third):
+    # Fitted without the third harmonic, 1 ps of it over one tone period reads as about 2 ps of drift
+    figures = bench("supply_jitter", STAND_IN, vdd=1.8, fin=0.5e9, vin=0.2, ftone=1e6,
+                    tie_top="2p", tie_ref="6p", harmonic_ref="0.5p", third_ref=third)
+    assert figures["ref_drift_ps"] == [pytest.approx(0, abs=0.05)]
+    assert figures["ref_tone_ps"] == [pytest.approx(6, rel=0.02)]
+    assert figures["ratio"] == [pytest.approx(1/3, rel=0.03)]
+
+
 def test_quiet_rail_ripple(bench):
     figures = figures_of(bench, vddq_tone="3m", vbn_tone="5m")
     assert figures["vddq_tone_mvpp"] == [pytest.approx(6, rel=0.02)]

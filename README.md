@@ -1,16 +1,20 @@
 # Isspra
 
-Isspra is a clock prescaler for the PLL feedback path of a SKY130 microcontroller. It takes a differential 0.5 to 2.0 GHz VCO clock and returns a CMOS clock at a quarter of that rate, or an eighth while its div8 input is high, from a 1.62 to 1.98 V supply over -40 to 125 C. The clock path is resistive-load current-mode logic (CML): an input buffer, three master-slave divide-by-2 stages, a 2:1 mux that passes the second stage (div2b) or the third (div2c), and a self-biased complementary converter that compares the mux's two outputs and drives a CMOS inverter. A select block retimes div8 on div2c's output, so the mux changes over only while both of its inputs are low and out never carries a runt. A replica-bias loop sets the tail current of every CML stage so that each latch swings by the drop of a 50 uA reference current across a matched res_high_po resistor, which keeps the latch swing steady over process, supply and temperature. The first divide-by-2 stage (div2a), which sets the speed, is drawn in Magic and simulated from its extracted netlist.
+Isspra is a clock prescaler for the PLL feedback path of a SKY130 microcontroller. It takes a differential 0.5 to 2.0 GHz VCO clock and returns a CMOS clock at a quarter of that rate, or an eighth while its div8 input is high, from a 1.62 to 1.98 V supply over -40 to 125 C. The clock path is resistive-load current-mode logic (CML): an input buffer, three master-slave divide-by-2 stages, a 2:1 mux that passes the second stage (div2b) or the third (div2c), and a converter that compares the mux's two outputs in a differential pair and squares the result into a CMOS clock. The converter runs from its own quiet rail, vddq, which a native nfet follower makes from vdd with its gate behind a 3 us low-pass filter, so a tone on vdd moves the converter's delay little, and its pair rejects the common mode that the CML stages hand it from vdd. A select block retimes div8 on div2c's output, so the mux changes over only while both of its inputs are low and out never carries a runt. A replica-bias loop sets the tail current of every CML stage so that each latch swings by the drop of a 50 uA reference current across a matched res_high_po resistor, which keeps the latch swing steady over process, supply and temperature. The first divide-by-2 stage (div2a), which sets the speed, is drawn in Magic and simulated from its extracted netlist.
 
 ```
- inp ─┐  ┌───────┐ ck1p/n ┌───────┐ ck2p/n ┌───────┐ q2p/n      ┌───────┐ qp/n ┌───────┐
+                                                                               ┌───────┐
+                                                                       vdd ──► │ rail  │◄── vbn
+                                                                               └───┬───┘
+                                                                                   │ vddq
+ inp ─┐  ┌───────┐ ck1p/n ┌───────┐ ck2p/n ┌───────┐ q2p/n      ┌───────┐ qp/n ┌───▼───┐
  inn ─┴─►│ inbuf ├───────►│ div2a ├───────►│ div2b ├────┬──────►│  mux  ├─────►│  d2s  ├──► out  (CMOS, fin/4 or fin/8)
          └───────┘        └───────┘        └───────┘    │       └──▲──▲─┘      └───────┘
                                                         │    q3p/n │  │ selp/n
                                                         │  ┌───────┴┐ ┌┴───────┐
                                                         └─►│ div2c  ├►│ select │◄── div8  (CMOS)
                                                            └────────┘ └────────┘
- iref ──► bias (Rref, replica half-latch, two-stage Miller OTA) ──► vbn to every CML tail
+ iref ──► bias (Rref, replica half-latch, two-stage Miller OTA) ──► vbn to every CML tail, the converter's tail and the rail
 ```
 
 ![Layout of div2a](doc/isspra_div2a_layout.png)
@@ -109,7 +113,7 @@ The prescaler moves 0.31 to 0.49 times as much as the CMOS divider, against the 
 | inp, inn | input | differential clock, 0.5 to 2.0 GHz, AC-coupled on chip |
 | iref | input | reference current, 50 uA sunk from the pin, which carries Rref to vdd |
 | div8 | input | static CMOS on vdd, high for divide-by-8, may change at any time |
-| out | output | CMOS clock at fin/4, or fin/8 with div8 high, rated into 50 fF |
+| out | output | CMOS clock at fin/4, or fin/8 with div8 high, rated into 50 fF, swinging from vss to the converter's rail vddq (0.26 to 0.36 V under vdd) |
 
 With no input, div2a free-runs and out is a clean rail-to-rail clock at 0.56 to 0.80 GHz, not a stopped or chattering output (doc/crossings.rst). Judge a self-test count against its expected value, not against zero.
 
