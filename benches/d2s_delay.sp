@@ -113,7 +113,17 @@ if valid
   echo "d2s_rise_ps = $&rise_ps"
   echo "d2s_fall_ps = $&fall_ps"
   echo "d2s_delay_ps = $&worst_ps"
-  echo "amp_delay_ps = $&amp_worst_ps"
+
+  * Refuse the amplifier's figure where its edges pair no better than out's would
+  let amp_longest = vecmax(rise_amp)
+  if vecmax(fall_amp) gt amp_longest
+    let amp_longest = vecmax(fall_amp)
+  end
+  if (amp_longest gt period/4) or (vecmin(rise_amp) le 0) or (vecmin(fall_amp) le 0)
+    echo "d2s_delay: the amplifier's edges do not pair with the input's within a quarter period"
+  else
+    echo "amp_delay_ps = $&amp_worst_ps"
+  end
 else
   echo "d2s_delay: fewer than $&edges paired input and output edges after $&tsettle s"
 end

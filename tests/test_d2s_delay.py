@@ -27,3 +27,9 @@ def test_low_supply_keeps_the_half_supply_threshold(bench):
 def test_unpaired_edges_print_no_delay(bench, stand_in):
     figures = bench("d2s_delay", stand_in, **AT_0G5)
     assert "d2s_delay_ps" not in figures
+
+
+def test_late_amplifier_prints_no_amplifier_delay(bench):
+    figures = bench("d2s_delay", "top_converter_amplifier_late.spice", **AT_0G5)
+    assert figures["d2s_delay_ps"] == [pytest.approx(250, abs=1)]
+    assert "amp_delay_ps" not in figures
