@@ -78,10 +78,7 @@ xload vbn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.6
 * Compensation
 xrnull first null vss sky130_fd_pr__res_high_po w=0.35 l=10   ; 11 kOhm, above 1.5/gm2 of ss_hot
 xcmiller null vbn sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, crossover 6 to 24 MHz over the corners with a replica gain of 2 to 4
-* vbn's tone under a supply tone grows with the tone's frequency, and every tail passes it on. 2.9 pF
-* in place of 1 pF cut it at ff_cold and 50 MHz from 0.71 to 0.48 mVpp and the CML path's share of
-* out's tone from 0.61 to 0.52 ps, for a phase margin of 78 to 85 degrees in place of 92 to 96.
-xcdecap vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38   ; 2.9 pF holds vbn against the tail kicks and the supply
+xcdecap vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF holds vbn against the tail kicks
 
 * Wire loads
 cw_vbn vbn vss 60f

@@ -142,7 +142,7 @@ A lower gate resistance cost the duty margin
 Quiet rail and converter on it
 ------------------------------
 
-The entries of this section come from development runs on the schematic with div2a extracted, with `signoff sim` one bench at one corner: the rail bench, the converter's own operating point, and supply_jitter, duty and divide runs of the whole circuit with private variants of the rail or the converter. Where a run used an ideal rail in place of isspra_rail, the entry says so.
+The entries of this section come from development runs on the schematic with div2a extracted, with `signoff sim` one bench at one corner: the rail bench, the converter's own operating point, and supply_jitter, duty and divide runs of the whole circuit with private variants of the rail or the converter. Where a run used an ideal rail in place of isspra_rail, the entry says so. The runs of the tail and duty-cycle entries had 2.9 pF on vbn, which was dropped again (the last entry).
 
 A short native follower passed the tone
    The nfet_03v3_nvt follower at W = 40 um and L = 0.5 um, with its gate at vdd, sat in triode at ss_hot and passed 0.56 of a drain tone to vddq. A gate 0.2 to 0.3 V below vdd saturated it, but its short channel still passed 0.14 to 0.16. At L = 0.9 um, the longest that the PDK bins for the device, its threshold is about 0.3 V higher, which keeps it saturated with its gate at vdd at every corner, and it passes 0.055 to 0.07. The follower is 160 um wide at L = 0.9 um, and the gate needs no drop below vdd. The 5 V native device passed under 0.013 but left vddq at 1.08 to 1.19 V at 1.62 V.
@@ -163,7 +163,7 @@ The driver on vdd set the ratio
    With the driver on vdd, out's rising edge is pulled up by a pfet whose drive follows vdd. On isspra_rail at tt and 10 MHz the ratio read 0.244 with the driver on vdd and 0.125 with it on vddq, and 0.199 and 0.075 on the ideal rail. The driver moved onto vddq, so out swings from vss to vddq.
 
 The converter's tail passed the input's common mode
-   With the driver on vddq, the ratio at ff_cold and 50 MHz read 0.426, over the row's 0.33. Probes at that case split it. With vddq ideal it read 0.46, so the rail was not the cause. With the converter's input common mode removed (its gates driven by a differential copy of the mux output, the real converter kept on the mux as a load) it read 0.32, and with vbn ideal as well 0.316. The input's common mode, which rides on vdd and passes the AC coupling above 7 MHz, moved the tail's drain, and the tail of 0.5 um fingers changed its current with it, so the amplifier's delay followed the supply. A tail of sixteen 1 um fingers, with the vbn decoupling below, read 0.116 there, and 0.037 to 0.196 over the four corners at 1, 10 and 50 MHz. Once the squaring inverter was resized for the duty cycle below, tt read 0.215 at 10 MHz and 0.234 at 50 MHz. Pairing the tail's fingers on shared drains, which halves the drain junction that the common mode charges at every edge, brought tt to 0.171 and 0.223, and the resized inverter to 0.162 and 0.173.
+   With the driver on vddq, the ratio at ff_cold and 50 MHz read 0.426, over the row's 0.33. Probes at that case split it. With vddq ideal it read 0.46, so the rail was not the cause. With the converter's input common mode removed (its gates driven by a differential copy of the mux output, the real converter kept on the mux as a load) it read 0.32, and with vbn ideal as well 0.316. The input's common mode, which rides on vdd and passes the AC coupling above 7 MHz, moved the tail's drain, and the tail of 0.5 um fingers changed its current with it, so the amplifier's delay followed the supply. A tail of sixteen 1 um fingers, with 2.9 pF on vbn (see below), read 0.116 there, and 0.037 to 0.196 over the four corners at 1, 10 and 50 MHz. Once the squaring inverter was resized for the duty cycle below, tt read 0.215 at 10 MHz and 0.234 at 50 MHz. Pairing the tail's fingers on shared drains, which halves the drain junction that the common mode charges at every edge, brought tt to 0.171 and 0.223, and the resized inverter to 0.162 and 0.173.
 
 Duty cycle read at vdd/2 from a swing to vddq
    With the driver moved onto vddq, out swings to vddq but is read at vdd/2, as the logic on vdd reads it, and the standard pfets on vddq have little gate drive at 1.27 V. The duty bench read 44.8 to 45.6% at ss_cold and 45.3 to 46.1% at ss_hot (two mismatch samples). An LVT driver pfet (20 um, L = 0.35 um) halved out's rise at ss_cold (213 to 110 ps) but put ff_cold at 52.7 to 53.7%, and standard nfets in the driver and the squaring inverter, which slow the falls at the slow corners as the rises slow, left ss_hot at 46.5 to 47.3% over six samples.
@@ -172,7 +172,7 @@ The squaring inverter's trip moved with temperature
    With the long tail the duty cycle fell to 44.4 to 45.1% at ss_hot. The squaring inverter's standard pfet is set by its threshold and its nfet by mobility, so its trip point moved with temperature, and sq's fall lost 40 ps at ss_hot while its rise lost 52 ps at ss_cold. An LVT pfet (6 um, L = 0.35 um) with a 4 um standard nfet holds the trip, and the duty bench reads 49.4 to 52.1% over the four corners with six samples. A 4 um LVT pfet sat too high (53.4% at tt and ss_hot), and a wider standard nfet alone moved every corner by about a point and kept the 6-point spread.
 
 vbn's tone at 50 MHz
-   vbn carried 0.71 mVpp at ff_cold and 50 MHz against 0.40 mVpp at 10 MHz, and the CML path's share of out's tone (cml_tone_ps) follows it. 2.9 pF of decoupling in place of 1 pF cut vbn's tone to 0.48 mVpp and cml_tone_ps from 0.61 to 0.52 ps. The loop bench then read a phase margin of 78 to 85 degrees (5 pF gave 70 to 78).
+   vbn carried 0.71 mVpp at ff_cold and 50 MHz against 0.40 mVpp at 10 MHz, and the CML path's share of out's tone (cml_tone_ps) follows it. 2.9 pF of decoupling on vbn in place of 1 pF cut vbn's tone to 0.48 mVpp and cml_tone_ps from 0.61 to 0.52 ps there, and the loop bench read a phase margin of 78 to 85 degrees (5 pF gave 70 to 78). It was not kept. The replica loop then started more slowly, and in the sign-off run of .ci/run on a clean clone of 716623a the swing bench, which reads the latches 0.5 us after its supply ramp, found the replica drop still moving at ss_hot (0.474 to 0.451 V over its last 200 ns) and at ss_cold (0.839 to 0.426 V), so it gave no swing there. vbn keeps 1 pF.
 
 Benches
 -------
