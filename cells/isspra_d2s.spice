@@ -34,7 +34,14 @@ xload_n an mirror vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 
 * While the mirror is off, the tail node falls almost to vss, and the charge it takes back from the
 * pair on the next edge depends on the gates' common mode. Two fingers share each drain to halve the
 * tail's junction, which took the supply_jitter ratio at tt, 10 MHz from 0.215 to 0.171.
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=16 m=16   ; sixteen pairs of 2 by 1 um fingers on vbn
+xtail tail gatetail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=16 m=16   ; sixteen pairs of 2 by 1 um fingers, copying vbn
+
+* Tail gate filter
+* The tail's drain swings by about half a volt at every edge, and its overlap capacitance kicked vbn,
+* which every CML tail shares, by enough to take the replica swing out of its 2% band at each edge.
+* The tail's gate takes vbn through a low-pass, so the kicks stay on gatetail.
+xrgate vbn gatetail vss sky130_fd_pr__res_high_po w=0.35 l=100   ; 100 kOhm
+xcgate gatetail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF beside the tail's own gates, about 100 ns
 
 * Squaring inverter
 * A standard Vt pull-up is limited by its threshold and the pull-down by its mobility, so the trip
@@ -59,6 +66,7 @@ cw_gn gn vss 1f
 cw_bias bias vss 2f
 cw_an an vss 1f
 cw_mirror mirror vss 1f
+cw_gatetail gatetail vss 1f
 cw_sq sq vss 2f
 cw_out out vss 2f
 

@@ -174,6 +174,9 @@ The squaring inverter's trip moved with temperature
 vbn's tone at 50 MHz
    vbn carried 0.71 mVpp at ff_cold and 50 MHz against 0.40 mVpp at 10 MHz, and the CML path's share of out's tone (cml_tone_ps) follows it. 2.9 pF of decoupling on vbn in place of 1 pF cut vbn's tone to 0.48 mVpp and cml_tone_ps from 0.61 to 0.52 ps there, and the loop bench read a phase margin of 78 to 85 degrees (5 pF gave 70 to 78). It was not kept. The replica loop then started more slowly, and in the sign-off run of .ci/run on a clean clone of 716623a the swing bench, which reads the latches 0.5 us after its supply ramp, found the replica drop still moving at ss_hot (0.474 to 0.451 V over its last 200 ns) and at ss_cold (0.839 to 0.426 V), so it gave no swing there. vbn keeps 1 pF.
 
+The converter's tail kicked vbn
+   In the sign-off run of .ci/run on a clean clone of 054d914 the start-up bench gave no figure at tt, ss_hot and ss_cold: the replica swing still crossed the edge of its 2% band at the end of its 9 us run. The converter's tail drain swings by about half a volt at every edge, and the tail, sixteen 1 um fingers on vbn, coupled each step into vbn, which every CML tail and the replica share. Its gate now takes vbn through 100 kOhm with 0.5 pF beside it, and the start-up bench reads 134 ns at tt and 215 ns at ss_hot. The supply_jitter ratio, which the converter's response had partly offset, rose at tt from 0.149 and 0.138 to 0.203 and 0.217 at 10 and 50 MHz, and at ff_cold at 50 MHz from 0.202 to 0.243 (development runs).
+
 Benches
 -------
 
