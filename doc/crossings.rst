@@ -166,3 +166,37 @@ With div2c, the select and the mux in place, the divide bench at ratio 8 (0.5 an
 
 The smallest swing, 330 mV at ss_cold_rclow, and the largest, 473 mV at ff_hot_rchigh, keep 30 and 27 mV from the specification's 300 and 500 mV, as before the path was added.
 
+Quiet rail
+----------
+
+With the rail and the converter on it in place (71fdc49), the rail bench (a 20 mVpp tone on vdd, the converter running) and the loop bench, which carries the rail's and the converter's tails, were run once at every crossing with ``signoff sim`` on 2026-12-21. Every figure lies inside its row's limit. The duty bench with two mismatch samples read 48.5 to 52.1% at ratio 4 and 49.4 to 51.0% at ratio 8 over the five crossings, in a run of 9e8393f, before the converter's tail gate took its low-pass from vbn and while vbn had 2.9 pF; it was not run again on 71fdc49.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_hot_low
+     - ss_hot_rclow
+     - ss_cold_rclow
+     - ff_cold_rchigh
+     - ff_hot_rchigh
+   * - rail, vddq's tone at 1, 10 and 50 MHz (mVpp)
+     - 2.18, 1.00, 0.25
+     - 1.98, 1.00, 0.71
+     - 1.85, 0.83, 0.57
+     - 1.53, 0.94, 0.60
+     - 1.81, 0.73, 0.13
+   * - rail, vddq (V)
+     - 1.385
+     - 1.359
+     - 1.282
+     - 1.618
+     - 1.385
+   * - loop, phase margin (deg)
+     - 86.4
+     - 84.5
+     - 89.9
+     - 87.6
+     - 94.3
+
+The rail's worst case, 2.18 mVpp at ff_hot_low and 1 MHz, keeps 0.82 mVpp from the 3 mVpp row, because the low passives lower the gate filter's resistance and capacitance and raise its corner.

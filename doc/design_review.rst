@@ -182,3 +182,33 @@ The divide-by-8 path was reviewed before it was built, by the same method, again
      - serious
      - Tails of the buffer, div2b and the replica written as one unit finger with m copies and mult set to the count, so they keep the whole tail's mismatch spread. The tails of the select and the mux are written with m alone, which overstates their mismatch by the root of the count and bears on no row. The sensitivity bisection starts on 2 to 66 mVpp in 5 steps, with the wide bracket as its fallback. The divide and sensitivity benches cap their step at a fiftieth of an input period. The replica fault's entry on the model's current runs on the short model_current bench. Both configurations run at once.
      - CI wall time on 8 cores and each bench's CPU time in the README: .ci/run took 55 min 04 s and 316 CPU-minutes on a clean clone (b705c0c), against 34 to 36 min before the path. The 30 minutes are not held, and ci-time stays on the pending list.
+
+Review of the quiet-rail amendment
+----------------------------------
+
+The quiet rail for the converter was reviewed before it was built, by the same method, against the amended architecture, with a probe of the follower at its operating point. Results below are from the sign-off run of ``signoff/isspra.toml`` described in the README (.ci/run on a clean clone of 71fdc49, div2a extracted and the other blocks, the rail among them, as schematics), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench, row or run, and its result
+   * - 29
+     - A native follower with its gate and drain at vdd = 1.62 V sits in triode at 125 C (gm 1.8 to 2.1 mS against gds 1.6 to 2.4 mS), so vddq follows 0.44 to 0.57 of a tone on vdd however low the gate filter's corner is.
+     - serious
+     - The follower is the native nfet_03v3_nvt at L = 0.9 um, the longest that the PDK bins, 160 um wide. Its threshold lies about 0.3 V above the 0.5 um device's, which keeps it saturated with its gate at vdd at every corner (Vds 0.25 V against Vdsat 0.15 V at ss_hot in a development run of the rail bench), and it passes 0.055 to 0.07 of a drain tone. So the gate needs no drop below vdd. Its gate sits behind 300 kOhm and 10 pF (53 kHz), and vddq lies 0.26 to 0.36 V under vdd. The converter was redesigned for that rail, with its driver on vddq.
+     - rail_rejection at 1, 10 and 50 MHz at every corner: 0.28 to 1.91 mVpp against 3 mVpp, with vddq at 1.283 to 1.619 V. Under the rail_filter_bypassed fault (the follower's gate on vdd) vddq carries 7.6 to 17.9 mVpp and the row fails in all twelve cases. The rail bench at the five crossings read at most 2.18 mVpp (ff_hot_low, 1 MHz, doc/crossings.rst).
+   * - 30
+     - A gate filter slow enough to reject 1 MHz lags a 1 us supply ramp by about 1 V and settles 3 to 6 us later, past the 2000 ns start-up row, and a start-up bench that reads only the swing would pass a converter on a half-charged rail. supply_jitter's settle would also see the filter's transient as drift.
+     - serious
+     - An HVT pfet across the filter's resistor holds the gate at vdd while a power-good from vbn, delayed by about 1.5 us, keeps it on. Released, it conducts 0.15 pS at ss_hot. The start-up bench reads vddq beside the replica swing and prints the later of the two settle times, and runs on to 9 us while either still moves. supply_jitter starts from the operating point, where the filter is at its steady state.
+     - startup at every corner: the later settle is 119 to 223 ns, vddq's own 97 to 129 ns. supply_jitter at ss_cold and 1 MHz gives a figure (0.046, with the reference's drift at 0.28 ps), once its fit carries the tone's second and third harmonics (design failure log).
+   * - 31
+     - The aim of 0.15 at every corner is partly spent before the rail acts: the CML path's share is 0.04 to 0.08 of the reference, and a driver left on vdd adds 0.07 to 0.085.
+     - moderate
+     - The driver sits on vddq (on vdd the ratio read 0.244 at tt and 10 MHz, against 0.125 on vddq in a development run), with 16 pF on vddq, so out swings from vss to vddq and the datasheet gives its level. The converter's tail is twice the replica's length, because the input's common mode rides on vdd and moved the current of a short tail (design failure log).
+     - supply_jitter at its twelve cases: 0.023 to 0.243 against the row's 0.33, with cml_tone_ps at 0.19 to 1.25 ps and vddq's tone at 0.07 to 1.92 mVpp. The aim of 0.15 is missed at tt at 10 and 50 MHz (0.203 and 0.217), at ss_hot at 10 MHz (0.185) and at ff_cold at 50 MHz (0.243), and the pending list says so.

@@ -382,13 +382,13 @@ def main(sweeps, signoff, out, run):
         cases.append((CORNERS.index(corner), parameters["ftone"], corner,
                       one(figures, "tone_ps", corner), one(figures, "ref_tone_ps", corner), ""))
     cases.sort()
-    figure, axes = plot.subplots(figsize=(6, 3.5))
+    figure, axes = plot.subplots(figsize=(8, 3.5))
     positions = range(len(cases))
     axes.bar([p - 0.2 for p in positions], [c[3] for c in cases], 0.4, label="Isspra")
     axes.bar([p + 0.2 for p in positions], [c[4] for c in cases], 0.4,
              label="divide-by-4 of sky130_fd_sc_hd dfxbp_1")
     axes.set_xticks(list(positions), [f"{c[2]}\n{c[1] / 1e6:g} MHz{c[5]}" for c in cases], fontsize=7)
-    axes.set_ylabel("TIE at the tone (ps pp)")
+    axes.set_ylabel("TIE at the tone, amplitude (ps)")
     axes.grid(True, axis="y", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -21,7 +21,7 @@ Isspra is a clock prescaler for the PLL feedback path of a SKY130 microcontrolle
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 29c2bbb on 2026-12-21 (both configurations of `make test`). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 71fdc49 on 2026-12-21 (both configurations of `make test`, both SIGNOFF PASS). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only) and the other blocks, the rail among them, as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,18 +29,20 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | Correct division from 0.5 to 2.0 GHz, at 200 mVpp and 1 Vpp | 100 | 100 | | every corner | 100 | 100 | met |
 | Divides by 8 at typical with div8 high, 100 output cycles | 100 | 100 | | tt, 2.0 GHz, 200 mVpp | 100 | 100 | met |
 | Correct division by 8 from 0.5 to 2.0 GHz, at 200 mVpp | 100 | 100 | | every corner | 100 | 100 | met |
-| Input sensitivity at 2.0 GHz, with mismatch | at most 200 | 14 | mVpp | ff_cold, sample 2 | 4 | 14 | met |
-| Latch swing, single-ended I R, every latch | 300 to 500 | 470.3 | mV | ss_hot | 335.3 | 470.3 | met |
-| Duty cycle at 1.6 GHz into 50 fF, with mismatch | 45 to 55 | 52.1 | % | ff_cold, sample 4 | 50.0 | 52.1 | met |
-| Supply current at 2.0 GHz into 50 fF | at most 4.2 | 3.60 | mA | tt | 3.60 | 3.60 | met |
-| Replica-bias loop phase margin | at least 55 | 91.5 | deg | ss_hot | 91.5 | 95.8 | met |
-| Start-up from a supply ramp | at most 2000 | 193 | ns | ss_hot | 119 | 193 | met |
-| Highest divide frequency at 200 mVpp, model against transistors | at most 10 | 1.57 | % | ss_cold | 0.08 | 1.57 | met |
-| Supply current of the model at 2.0 GHz, the larger mode, every corner (project row) | at most 4.2 | 4.03 | mA | ff_cold | 3.30 | 4.03 | met |
-| Shortest pulse of out over 2/fin while div8 changes, 2.0 GHz (project row) | at least 0.75 | 0.837 | | tt | 0.837 | 0.870 | met |
-| Divide-by-8 periods from a change of div8 to the new ratio, 2.0 GHz (project row) | at most 3 | 2.12 | | ss_cold | 1.97 | 2.12 | met |
-| Duty cycle with div8 high at 1.6 GHz, with mismatch (project row) | 45 to 55 | 51.1 | % | ff_cold, sample 1 | 50.2 | 51.1 | met |
-| Supply current with div8 high at 2.0 GHz (project row) | at most 4.2 | 3.53 | mA | tt | 3.53 | 3.53 | met |
+| Input sensitivity at 2.0 GHz, with mismatch | at most 200 | 12 | mVpp | tt, sample 2 | 6 | 12 | met |
+| Latch swing, single-ended I R, every latch | 300 to 500 | 470.4 | mV | ss_hot | 335.3 | 470.4 | met |
+| Duty cycle at 1.6 GHz into 50 fF, with mismatch | 45 to 55 | 52.4 | % | ff_cold, sample 1 | 49.2 | 52.4 | met |
+| Supply current at 2.0 GHz into 50 fF | at most 4.2 | 3.61 | mA | tt | 3.61 | 3.61 | met |
+| Replica-bias loop phase margin | at least 55 | 91.8 | deg | ss_hot | 91.8 | 96.4 | met |
+| Start-up from a supply ramp, the later of the swing and vddq | at most 2000 | 223 | ns | ss_cold | 119 | 223 | met |
+| Highest divide frequency at 200 mVpp, model against transistors | at most 10 | 1.80 | % | ss_hot | 0.08 | 1.80 | met |
+| Supply-induced jitter over the CMOS reference, 1, 10 and 50 MHz tones (project row) | at most 0.33 | 0.243 | | ff_cold, 50 MHz tone | 0.023 | 0.243 | met |
+| vddq's tone under a 20 mVpp supply tone, 1, 10 and 50 MHz (project row) | at most 3 | 1.91 | mVpp | ff_cold, 1 MHz tone | 0.28 | 1.91 | met |
+| Supply current of the model at 2.0 GHz, the larger mode, every corner (project row) | at most 4.2 | 3.69 | mA | ff_cold | 3.42 | 3.69 | met |
+| Shortest pulse of out over 2/fin while div8 changes, 2.0 GHz (project row) | at least 0.75 | 0.859 | | ff_cold | 0.859 | 0.888 | met |
+| Divide-by-8 periods from a change of div8 to the new ratio, 2.0 GHz (project row) | at most 3 | 2.12 | | ss_cold | 1.98 | 2.12 | met |
+| Duty cycle with div8 high at 1.6 GHz, with mismatch (project row) | 45 to 55 | 51.2 | % | ff_cold, sample 1 | 49.9 | 51.2 | met |
+| Supply current with div8 high at 2.0 GHz (project row) | at most 4.2 | 3.56 | mA | tt | 3.56 | 3.56 | met |
 | Self-test bench on the model, cases gone wrong | 0 | 0 | | Icarus | 0 | 0 | met |
 | Self-test outputs unknown after reset | 0 | 0 | | Icarus | 0 | 0 | met |
 | Counter's clock period closed by the flow | at most 4 | 4 | ns | slow and fast | 4 | 4 | met |
@@ -49,30 +51,27 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | Worst hold slack of the routed counter | at least 0 | 0.090 | ns | slow and fast | 0.090 | 0.090 | met |
 | Routing, antenna and DRC violations of the routed counter | 0 | 0 | | | 0 | 0 | met |
 | div2a alone between the buffer and div2b, 100 output cycles (analog configuration) | 100 | 100 | | every corner, 0.5 and 2.0 GHz, 200 mVpp and 1 Vpp | 100 | 100 | met |
-| Supply-induced jitter over the CMOS reference (project row) | at most 0.33 | 0.485 | | ss_hot, 10 MHz tone | 0.313 | 0.485 | missed, pending |
 | Correct division at 2.6 GHz (stretch) | 100 | 100 | | tt | 100 | 100 | met |
-| Additive phase noise at 1 MHz, an estimate from .noise (stretch) | at most -135 | -133.7 | dBc/Hz | tt | -133.7 | -133.7 | missed |
-
-The supply_jitter row gave no figure at ss_cold with the 1 MHz tone (see below), so its worst, least and greatest span the other seven cases.
+| Additive phase noise at 1 MHz, an estimate from .noise (stretch) | at most -135 | -133.2 | dBc/Hz | tt | -133.2 | -133.2 | missed |
 
 The drawn div2a passes DRC in KLayout and Magic and matches its schematic in LVS. It covers 1608 um2 (38.1 by 42.3 um), and each of its four latch outputs carries 20.6 to 21.9 fF of wiring in its Magic extraction.
 
-The planted faults are caught as follows. The replica amplifier's inputs exchanged fails the swing row. The replica load drawn at half its length fails the swing row, and it also fails the model's supply-current row, whose model_current bench reads 6.58 mA under it at ff_cold (3.97 to 6.58 mA over the corners), which shows that the fault moves a figure of the model. The select flip-flop's clock pair exchanged, which changes sel where q2 and q3 differ, leaves runts of 0.151 to 0.260 of 2/fin at the four corners and fails the mode-change pulse row. A cross-coupled drain wired to the wrong output fails LVS. The counter window one reference period short fails the self-test bench (11 cases go wrong).
+The planted faults are caught as follows. The replica amplifier's inputs exchanged fails the swing row. The replica load drawn at half its length fails the swing row, and it also fails the model's supply-current row, whose model_current bench reads 6.71 mA under it at ff_cold (4.12 to 6.71 mA over the corners), which shows that the fault moves a figure of the model. The rail's gate filter bypassed, with the follower's gate on vdd, lets 7.6 to 17.9 mVpp of the tone onto vddq and fails the rail row in all twelve cases. The select flip-flop's clock pair exchanged, which changes sel where q2 and q3 differ, leaves runts of 0.162 to 0.309 of 2/fin at the four corners and fails the mode-change pulse row. A cross-coupled drain wired to the wrong output fails LVS. The counter window one reference period short fails the self-test bench (11 cases go wrong).
 
-Stretch rows gate nothing. The pending list (signoff/pending) holds the supply_jitter row, the blocks still simulated as schematics, the divide-by-8 mode's supply-induced jitter, which is not measured yet, the budgets of the architecture that are still missed, CI's run time and the stretch phase-noise row.
+Stretch rows gate nothing. The pending list (signoff/pending) holds the blocks still simulated as schematics, the divide-by-8 mode's supply-induced jitter, which is not measured yet, the aims of the architecture that are still missed (among them the supply-induced jitter's 0.15), CI's run time and the stretch phase-noise row.
 
 ### Divide-by-8 mode
 
-div2c is a second instance of div2b, clocked by q2, and it runs in both modes. The select takes div8 into a CML latch that is transparent while q3 is low, followed by a master-slave flip-flop on q3, so the mux changes over just after q3 falls, while q2 and q3 are both low. Both modes draw nearly the same current (3.60 mA with div8 low and 3.53 mA with it high at tt, 2.0 GHz). The mode_change bench toggles div8 sixteen times at 2.0 GHz, in each direction at eight phases of q3.
+div2c is a second instance of div2b, clocked by q2, and it runs in both modes. The select takes div8 into a CML latch that is transparent while q3 is low, followed by a master-slave flip-flop on q3, so the mux changes over just after q3 falls, while q2 and q3 are both low. Both modes draw nearly the same current (3.61 mA with div8 low and 3.56 mA with it high at tt, 2.0 GHz). The mode_change bench toggles div8 sixteen times at 2.0 GHz, in each direction at eight phases of q3.
 
 | Corner | Shortest pulse over 2/fin | Settle (periods of 8/fin) | q2 to select (ps) | Model's current, divide-by-4 and divide-by-8 (mA) |
 |---|---|---|---|---|
-| tt | 0.837 | 1.97 | 243 | 3.59 and 3.52 |
-| ss_hot | 0.842 | 2.02 | 294 | 3.38 and 3.31 |
-| ss_cold | 0.870 | 2.12 | 254 | 3.30 and 3.24 |
-| ff_cold | 0.854 | 2.07 | 203 | 4.03 and 3.94 |
+| tt | 0.868 | 1.98 | 245 | 3.60 and 3.55 |
+| ss_hot | 0.867 | 2.03 | 296 | 3.46 and 3.40 |
+| ss_cold | 0.888 | 2.12 | 255 | 3.42 and 3.37 |
+| ff_cold | 0.859 | 2.07 | 204 | 3.69 and 3.63 |
 
-The change-over from q2's falling crossing to the select's crossing stays at 294 ps or less, inside the 0.5 ns that the mode change allows at ss_hot. Two make targets outside CI cover the rest, and doc/datasheet.rst records their results: `make metastability` brings the select's first latch to balance at ss_hot, and `make startup-div8` starts the prescaler with div8 high at every corner.
+The change-over from q2's falling crossing to the select's crossing stays at 296 ps or less, inside the 0.5 ns that the mode change allows at ss_hot. Two make targets outside CI cover the rest, and doc/datasheet.rst records their results: `make metastability` brings the select's first latch to balance at ss_hot, and `make startup-div8` starts the prescaler with div8 high at every corner.
 
 ### Model, self-test and flow
 
@@ -80,29 +79,35 @@ The real-number model (model/isspra_model.sv) fits its curve at each corner from
 
 | Corner | Whole circuit (GHz) | Model (GHz) | Error (%) | Model sensitivity at 2.0 GHz (mVpp) | Transistors, four mismatch samples (mVpp) |
 |---|---|---|---|---|---|
-| tt | 5.00 | 4.99 | 0.10 | 8.7 | 8 to 12 |
-| ss_hot | 3.88 | 3.85 | 0.64 | 6.9 | 4 to 10 |
-| ss_cold | 5.09 | 5.01 | 1.57 | 4.4 | 4 to 8 |
-| ff_cold | 6.13 | 6.13 | 0.08 | 10.0 | 8 to 14 |
+| tt | 5.00 | 5.00 | 0.09 | 8.7 | 6 to 12 |
+| ss_hot | 3.88 | 3.81 | 1.80 | 6.7 | 6 to 12 |
+| ss_cold | 5.09 | 5.01 | 1.62 | 4.2 | 6 to 8 |
+| ff_cold | 6.13 | 6.13 | 0.08 | 10.0 | 8 to 12 |
 
 The self-test counter (rtl/isspra_selftest.sv) passed its self-checking bench on the model in Icarus (14 cases, among them 0.5, 0.75 and 1.0 GHz in each mode, a stopped prescaler, a divide-by-2 output, a free-running divider that would wrap a 12-bit counter, a reset in the middle of a window, and a change of div8 in the middle of a window, which must fail) and its reset test. flow/run.sh took it through OpenROAD-flow-scripts on sky130hd with a 4 ns clock on clk_div, at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, and it was routed with no violation. The datasheet tells you how to use the counter.
 
 ### Supply-induced jitter
 
-A team picks this prescaler over a CMOS divider for its low supply-induced jitter, so the supply_jitter bench measures it against a divide-by-4 of the PDK's sky130_fd_sc_hd flip-flops. Both run in one deck at 0.5 GHz in with div8 low, each on its own supply with the same 20 mVpp tone, and the output's time-interval error at the tone is fitted. The standard cells come from the PDK's SPICE netlist, which has no junction areas, so the reference is not the characterised cell.
+A team picks this prescaler over a CMOS divider for its low supply-induced jitter, so the supply_jitter bench measures it against a divide-by-4 of the PDK's sky130_fd_sc_hd flip-flops. Both run in one deck at 0.5 GHz in with div8 low, each on its own supply with the same 20 mVpp tone, and the amplitude of each output's time-interval error at the tone is fitted, with its second and third harmonics and a drift beside it. The standard cells come from the PDK's SPICE netlist, which has no junction areas, so the reference is not the characterised cell. The tones are 1, 10 and 50 MHz. The fastest lies well above 10 MHz because the model bench had found the former converter's delay moving about twice as far within 10 ns of a supply step as it does when static.
 
-| Corner | Tone | Prescaler (ps) | Reference (ps) | Ratio | CML path (ps) | vbn (mVpp) |
-|---|---|---|---|---|---|---|
-| tt | 1 MHz | 1.75 | 5.36 | 0.326 | 0.11 | 0.26 |
-| tt | 10 MHz | 2.39 | 5.27 | 0.453 | 0.27 | 0.49 |
-| ss_hot | 1 MHz | 4.15 | 9.69 | 0.428 | 0.52 | 0.60 |
-| ss_hot | 10 MHz | 4.69 | 9.67 | 0.485 | 0.66 | 0.46 |
-| ss_cold | 1 MHz | | | no figure | | |
-| ss_cold | 10 MHz | 6.87 | 17.92 | 0.383 | 0.54 | 0.41 |
-| ff_cold | 1 MHz | 0.85 | 2.70 | 0.313 | 0.08 | 0.19 |
-| ff_cold | 10 MHz | 1.30 | 2.74 | 0.476 | 0.36 | 0.40 |
+| Corner | Tone | Prescaler (ps) | Reference (ps) | Ratio | CML path (ps) | vbn (mVpp) | vddq (mVpp) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 MHz | 0.63 | 5.29 | 0.118 | 0.28 | 0.26 | 1.82 |
+| tt | 10 MHz | 1.07 | 5.26 | 0.203 | 0.55 | 0.50 | 0.69 |
+| tt | 50 MHz | 1.14 | 5.26 | 0.217 | 0.79 | 0.75 | 0.07 |
+| ss_hot | 1 MHz | 1.23 | 9.68 | 0.127 | 0.88 | 0.60 | 1.75 |
+| ss_hot | 10 MHz | 1.79 | 9.67 | 0.185 | 1.07 | 0.47 | 0.75 |
+| ss_hot | 50 MHz | 1.40 | 9.65 | 0.145 | 1.25 | 0.82 | 0.30 |
+| ss_cold | 1 MHz | 0.87 | 19.01 | 0.046 | 0.69 | 0.37 | 1.50 |
+| ss_cold | 10 MHz | 0.43 | 19.04 | 0.023 | 0.90 | 0.41 | 0.51 |
+| ss_cold | 50 MHz | 0.48 | 18.97 | 0.025 | 1.13 | 0.80 | 0.14 |
+| ff_cold | 1 MHz | 0.38 | 2.73 | 0.140 | 0.19 | 0.19 | 1.92 |
+| ff_cold | 10 MHz | 0.37 | 2.69 | 0.137 | 0.39 | 0.40 | 1.04 |
+| ff_cold | 50 MHz | 0.67 | 2.78 | 0.243 | 0.61 | 0.68 | 0.72 |
 
-The prescaler moves 0.31 to 0.49 times as much as the CMOS divider, against the 0.33 of the row, so the row is pending. At ss_cold with the 1 MHz tone the bench refused the run, because the reference's own edges drifted by 1.49 ps over the window, past its 1 ps limit. The CML path's share is now read at the mux output, the converter's input, and it is 0.08 to 0.66 ps. It read 0.14 ps at div2b's output at tt and 10 MHz in the sign-off run of 76fff29, before the mux was added. Nearly all of the rest is the converter's delay, which moved about 0.18 ps/mV in a delay probe on the schematic before the divide-by-8 path (design failure log). The attempts on the converter are in doc/failures.rst.
+The prescaler moves 0.023 to 0.243 times as much as the CMOS divider, against the 0.33 of the row, so the row is met at every corner and tone. The design aims at 0.15, which tt at 10 and 50 MHz (0.203 and 0.217), ss_hot at 10 MHz (0.185) and ff_cold at 50 MHz (0.243) miss, and the pending list says so. The CML path's share, read at the mux output where the converter takes it, is 0.19 to 1.25 ps and grows with the tone's frequency, because vbn's tone does. At ss_cold and ss_hot at 50 MHz it is larger than out's own tone, so there the converter's response to what remains of the supply on its input (its common mode and vddq) partly offsets it. That is a property of the corner and tone, not a margin. vddq carries 0.07 to 1.92 mVpp of the 20 mVpp tone, and the reference's own drift over the window stays at 0.28 ps or less.
+
+Before the rail, the converter ran on vdd and its delay moved with it, and the ratio was 0.313 to 0.485 (sign-off run of 29c2bbb, with 1 and 10 MHz tones only). The rail, the converter on it and the attempts on the way are in doc/failures.rst.
 
 ## Ports
 
@@ -115,7 +120,7 @@ The prescaler moves 0.31 to 0.49 times as much as the CMOS divider, against the 
 | div8 | input | static CMOS on vdd, high for divide-by-8, may change at any time |
 | out | output | CMOS clock at fin/4, or fin/8 with div8 high, rated into 50 fF, swinging from vss to the converter's rail vddq (0.26 to 0.36 V under vdd) |
 
-With no input, div2a free-runs and out is a clean rail-to-rail clock at 0.56 to 0.80 GHz, not a stopped or chattering output (doc/crossings.rst). Judge a self-test count against its expected value, not against zero.
+With no input, div2a free-runs and out is a clean clock from vss to vddq at 0.56 to 0.80 GHz, not a stopped or chattering output (doc/crossings.rst, and the idle bench on the present converter, 0.67 to 0.80 GHz at tt, ss_cold and ff_cold on 2026-12-21). Judge a self-test count against its expected value, not against zero.
 
 ## Use
 
@@ -182,6 +187,6 @@ The CPU time of a run is that of one run at tt with `signoff sim -j 1`, twelve s
 | flow | 1 | 346 s of wall time, OpenROAD on two cores | | | 5.8 min |
 | stage (div2a alone, analog configuration) | 16 | 69 s | 129 | 351 | 223.3 min |
 
-The whole of `.ci/run` on a clean clone of commit b705c0c, package installs included, took 55 min 04 s of wall time on 8 cores and 316 CPU-minutes on 2026-12-21, over the 30-minute aim. The models configuration's benches took 35 min with the analog configuration beside them, and its fault reruns 17.6 min after them, the longest being the select fault's four mode_change runs. The run of commit 29c2bbb above, which differs only by the divide-by-8 duty row at every corner, took 63 min 57 s and 382 CPU-minutes, but the datasheet's sweeps shared the cores for the last 14 minutes of its fault reruns, and its benches ran slower from the start, so its time is not a clean figure.
+The whole of `.ci/run` on a clean clone of commit 71fdc49, package installs included, took 27 min 42 s of wall time on 8 cores (AMD EPYC) and 166 CPU-minutes (164.2 user and 1.6 system) on 2026-12-21, inside the 200 CPU-minutes of the architecture's budget and the 30-minute aim on this machine. The two runs before it, of 716623a and 054d914, which ended SIGNOFF FAIL on the swing and start-up rows (design failure log) but ran every bench, took 31 min 59 s and 192 CPU-minutes and 31 min 46 s and 191 CPU-minutes, so runs of nearly the same benches on this machine differ by about 15%. Another machine of the same core count took twice as long before (architecture, Run time), so 2 cores would need about 80 to 170 minutes. The rail's row adds twelve runs of the rail bench of about 12 s each, the supply_jitter row four 50 MHz runs of about 130 s each, and the rail fault twelve rail runs. The per-bench table above was measured before the quiet rail, in the sitting described below, and was not measured again.
 
 Before the divide-by-8 path the tails of the buffer, div2b and the replica were merged into one unit finger with m copies each (54 fewer MOSFETs), the sensitivity bisection started on a narrow bracket, and the divide and sensitivity benches took a coarser step. In single runs before and after them, on a development machine that other jobs shared, they cut a divide run by 36 to 72%, a sensitivity run by 75 to 83% and a stage run by 42%, with every figure unchanged without mismatch (design failure log). The divide-by-8 path then added 44 MOSFETs to every whole-circuit bench, 16 divide and duty runs and the mode_change bench, so CI stays over its aim, and the pending list says so.
