@@ -37,8 +37,8 @@ xload_n an mirror vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 
 xtail tail gatetail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=16 m=16   ; sixteen pairs of 2 by 1 um fingers, copying vbn
 
 * Tail gate filter
-* The tail's drain swings by about half a volt at every edge, and its overlap capacitance kicked vbn,
-* which every CML tail shares, by enough to take the replica swing out of its 2% band at each edge.
+* The tail's drain falls almost to vss while the mirror is off and recovers at the next edge. On vbn,
+* which every CML tail shares, its overlap capacitance kicked the replica swing out of its 2% band.
 * The tail's gate takes vbn through a low-pass, so the kicks stay on gatetail.
 xrgate vbn gatetail vss sky130_fd_pr__res_high_po w=0.35 l=100   ; 100 kOhm
 xcgate gatetail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pF beside the tail's own gates, about 100 ns

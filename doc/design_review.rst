@@ -200,7 +200,7 @@ The quiet rail for the converter was reviewed before it was built, by the same m
    * - 29
      - A native follower with its gate and drain at vdd = 1.62 V sits in triode at 125 C (gm 1.8 to 2.1 mS against gds 1.6 to 2.4 mS), so vddq follows 0.44 to 0.57 of a tone on vdd however low the gate filter's corner is.
      - serious
-     - The follower is the native nfet_03v3_nvt at L = 0.9 um, the longest that the PDK bins, 160 um wide. Its threshold lies about 0.3 V above the 0.5 um device's, which keeps it saturated with its gate at vdd at every corner (Vds 0.25 V against Vdsat 0.15 V at ss_hot in a development run of the rail bench), and it passes 0.055 to 0.07 of a drain tone. So the gate needs no drop below vdd. Its gate sits behind 300 kOhm and 10 pF (53 kHz), and vddq lies 0.26 to 0.36 V under vdd. The converter was redesigned for that rail, with its driver on vddq.
+     - The follower is the native nfet_03v3_nvt at L = 0.9 um, the longest that the PDK bins, 160 um wide. Its threshold lies about 0.3 V above the 0.5 um device's, which keeps it saturated with its gate at vdd at every corner (Vds 0.25 V against Vdsat 0.15 V at ss_hot in a development run of the rail bench), and it passes 0.055 to 0.07 of a drain tone (development probes at its operating point). So the gate needs no drop below vdd. Its gate sits behind 300 kOhm and 10 pF (53 kHz), and vddq lies 0.26 to 0.36 V under vdd. The converter was redesigned for that rail, with its driver on vddq.
      - rail_rejection at 1, 10 and 50 MHz at every corner: 0.28 to 1.91 mVpp against 3 mVpp, with vddq at 1.283 to 1.619 V. Under the rail_filter_bypassed fault (the follower's gate on vdd) vddq carries 7.6 to 17.9 mVpp and the row fails in all twelve cases. The rail bench at the five crossings read at most 2.18 mVpp (ff_hot_low, 1 MHz, doc/crossings.rst).
    * - 30
      - A gate filter slow enough to reject 1 MHz lags a 1 us supply ramp by about 1 V and settles 3 to 6 us later, past the 2000 ns start-up row, and a start-up bench that reads only the swing would pass a converter on a half-charged rail. supply_jitter's settle would also see the filter's transient as drift.

@@ -171,11 +171,14 @@ Duty cycle read at vdd/2 from a swing to vddq
 The squaring inverter's trip moved with temperature
    With the long tail the duty cycle fell to 44.4 to 45.1% at ss_hot. The squaring inverter's standard pfet is set by its threshold and its nfet by mobility, so its trip point moved with temperature, and sq's fall lost 40 ps at ss_hot while its rise lost 52 ps at ss_cold. An LVT pfet (6 um, L = 0.35 um) with a 4 um standard nfet holds the trip, and the duty bench reads 49.4 to 52.1% over the four corners with six samples. A 4 um LVT pfet sat too high (53.4% at tt and ss_hot), and a wider standard nfet alone moved every corner by about a point and kept the 6-point spread.
 
+vddq's ripple as wide as the start-up band
+   With the driver on vddq and 4 pF on vddq, vddq rippled by 31 mVpp at ff_cold at out's edges, as wide as the start-up bench's 2% band, and the bench ran on to 9 us without seeing the rail settle (a development run of the start-up bench at ff_cold). vddq now has 16 pF, its ripple is 11 to 19 mVpp, and the rail settles 97 to 129 ns after the supply's 90% point (sign-off run of .ci/run on a clean clone of 71fdc49).
+
 vbn's tone at 50 MHz
    vbn carried 0.71 mVpp at ff_cold and 50 MHz against 0.40 mVpp at 10 MHz, and the CML path's share of out's tone (cml_tone_ps) follows it. 2.9 pF of decoupling on vbn in place of 1 pF cut vbn's tone to 0.48 mVpp and cml_tone_ps from 0.61 to 0.52 ps there, and the loop bench read a phase margin of 78 to 85 degrees (5 pF gave 70 to 78). It was not kept. The replica loop then started more slowly, and in the sign-off run of .ci/run on a clean clone of 716623a the swing bench, which reads the latches 0.5 us after its supply ramp, found the replica drop still moving at ss_hot (0.474 to 0.451 V over its last 200 ns) and at ss_cold (0.839 to 0.426 V), so it gave no swing there. vbn keeps 1 pF.
 
 The converter's tail kicked vbn
-   In the sign-off run of .ci/run on a clean clone of 054d914 the start-up bench gave no figure at tt, ss_hot and ss_cold: the replica swing still crossed the edge of its 2% band at the end of its 9 us run. The converter's tail drain swings by about half a volt at every edge, and the tail, sixteen 1 um fingers on vbn, coupled each step into vbn, which every CML tail and the replica share. Its gate now takes vbn through 100 kOhm with 0.5 pF beside it, and the start-up bench reads 134 ns at tt and 215 ns at ss_hot. The supply_jitter ratio, which the converter's response had partly offset, rose at tt from 0.149 and 0.138 to 0.203 and 0.217 at 10 and 50 MHz, and at ff_cold at 50 MHz from 0.202 to 0.243 (development runs).
+   In the sign-off run of .ci/run on a clean clone of 054d914 the start-up bench gave no figure at tt, ss_hot and ss_cold: the replica swing still crossed the edge of its 2% band at the end of its 9 us run. The converter's tail drain falls almost to vss while the mirror is off and recovers at the next edge, and the tail, sixteen 1 um fingers on vbn, coupled each step into vbn, which every CML tail and the replica share. Its gate now takes vbn through 100 kOhm with 0.5 pF beside it, and the start-up bench reads 134 ns at tt and 215 ns at ss_hot. The supply_jitter ratio, which the converter's response had partly offset, rose at tt from 0.149 and 0.138 to 0.203 and 0.217 at 10 and 50 MHz, and at ff_cold at 50 MHz from 0.202 to 0.243 (development runs).
 
 Benches
 -------

@@ -187,6 +187,6 @@ The CPU time of a run is that of one run at tt with `signoff sim -j 1`, twelve s
 | flow | 1 | 346 s of wall time, OpenROAD on two cores | | | 5.8 min |
 | stage (div2a alone, analog configuration) | 16 | 69 s | 129 | 351 | 223.3 min |
 
-The whole of `.ci/run` on a clean clone of commit 71fdc49, package installs included, took 27 min 42 s of wall time on 8 cores (AMD EPYC) and 166 CPU-minutes (164.2 user and 1.6 system) on 2026-12-21, inside the 200 CPU-minutes of the architecture's budget and the 30-minute aim on this machine. The two runs before it, of 716623a and 054d914, which ended SIGNOFF FAIL on the swing and start-up rows (design failure log) but ran every bench, took 31 min 59 s and 192 CPU-minutes and 31 min 46 s and 191 CPU-minutes, so runs of nearly the same benches on this machine differ by about 15%. Another machine of the same core count took twice as long before (architecture, Run time), so 2 cores would need about 80 to 170 minutes. The rail's row adds twelve runs of the rail bench of about 12 s each, the supply_jitter row four 50 MHz runs of about 130 s each, and the rail fault twelve rail runs. The per-bench table above was measured before the quiet rail, in the sitting described below, and was not measured again.
+The whole of `.ci/run` on a clean clone of commit 71fdc49, package installs included, took 27 min 42 s of wall time on 8 cores (AMD EPYC) and 166 CPU-minutes (164.2 user and 1.6 system) on 2026-12-21, inside the 200 CPU-minutes of the architecture's budget and the 30-minute aim on this machine. The two runs before it, of 716623a and 054d914, which ended SIGNOFF FAIL on the swing and start-up rows (design failure log) but ran every bench, took 31 min 59 s and 192 CPU-minutes and 31 min 46 s and 191 CPU-minutes, so runs of nearly the same benches on this machine differ by about 15%. The same .ci/run has taken about twice as long on one 8-core machine as on another (architecture, Run time), so 2 cores would need about 80 to 170 minutes. The rail's row adds twelve runs of the rail bench of about 12 s each, the supply_jitter row four 50 MHz runs of about 130 s each (development runs at tt), and the rail fault twelve rail runs. The per-bench table above was measured before the quiet rail, in the sitting described below, and was not measured again.
 
 Before the divide-by-8 path the tails of the buffer, div2b and the replica were merged into one unit finger with m copies each (54 fewer MOSFETs), the sensitivity bisection started on a narrow bracket, and the divide and sensitivity benches took a coarser step. In single runs before and after them, on a development machine that other jobs shared, they cut a divide run by 36 to 72%, a sensitivity run by 75 to 83% and a stage run by 42%, with every figure unchanged without mismatch (design failure log). The divide-by-8 path then added 44 MOSFETs to every whole-circuit bench, 16 divide and duty runs and the mode_change bench, so CI stays over its aim, and the pending list says so.
