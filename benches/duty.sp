@@ -76,8 +76,10 @@ if found
   let divided = (abs(period1*fin/ratio - 1) lt 0.01) & (abs(period2*fin/ratio - 1) lt 0.01)
 
   * Report the later average only when settled
-  * The windows lie 40 ns apart at 1.6 GHz, more than one time constant, and a change of 0.2 points
-  * between them leaves the later one within 0.1 points of its final value.
+  * At 1.6 GHz the windows start 40 ns apart when dividing by 4 and 80 ns apart when dividing by 8,
+  * 1.4 and 2.9 of the gates' longest time constant (28 ns). A change of 0.2 points between them then
+  * leaves the later one within 0.07 points of its final value dividing by 4 and within 0.02 points
+  * dividing by 8.
   if divided = 0
     echo "out period $&period2 s is not $&ratio/fin"
   else

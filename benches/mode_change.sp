@@ -12,7 +12,7 @@ Mode change bench
 * steps by an eighth of a q3 period from one change to the next, and lands at eight phases.
 .param gap={(8*spacing + 0.5)/fin} tfirst={tsettle + 16/fin}
 .csparam fin={fin} vth={vdd/2} tsettle={tsettle} changes={changes} gap={gap} tfirst={tfirst}
-.csparam tstep={0.01/fin} tstop={tfirst + changes*gap}
+.csparam tstep={0.01/fin} tmax={0.05/fin} tstop={tfirst + changes*gap}
 
 * Sources
 vsup vdd 0 {vdd}
@@ -34,7 +34,7 @@ cload out 0 50f
 set num_threads=1
 save v(out) v(div8) v(xdut.q2p) v(xdut.q2n) v(xdut.selp) v(xdut.seln)
 echo "mode_change: transient to $&tstop s, $&changes changes of div8"
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 
 let q2 = v(xdut.q2p) - v(xdut.q2n)
 let sel = v(xdut.selp) - v(xdut.seln)

@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -331,8 +332,12 @@ def run_deck(name, folder, header, netlist, defaults=None):
     (folder / f"{name}.sp").write_text(deck)
     say(f"running {name}")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=3600)
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
+    say(f"{name} took {cpu:.0f} CPU seconds")
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
     if result.returncode != 0:
@@ -373,6 +378,17 @@ def circuit_fmax(points):
     return max(passed)
 
 
+def whole_fmax(run_whole, model_fmax, vdd):
+    """The whole circuit's fmax, bisected from 8% under to 6% over the model's figure and, failing that, from 2 to 8 GHz."""
+    # Try the narrow bracket first, which saves three of seven runs
+    # It is lopsided so that its first trial is not the model's own figure.
+    try:
+        return circuit_fmax(run_whole({"vdd": vdd, "flow": 0.92 * model_fmax, "fhigh": 1.06 * model_fmax}))
+    except BenchError as error:
+        say(f"{error} near the model's figure, bisecting again from 2 to 8 GHz")
+    return circuit_fmax(run_whole({"vdd": vdd}))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -406,7 +422,8 @@ def main():
             raise BenchError(f"the model printed no {name}")
 
     # The whole circuit
-    fmax = circuit_fmax(run_deck("model_whole", folder, header, netlist, {"vdd": vdd}))
+    fmax = whole_fmax(lambda defaults: run_deck("model_whole", folder, header, netlist, defaults),
+                      figures["fmax_model_ghz"] * 1e9, vdd)
     error = abs(figures["fmax_model_ghz"] - fmax * 1e-9) / (fmax * 1e-9) * 100.0
 
     print(f"fmax_circuit_ghz = {fmax * 1e-9:.6g}")

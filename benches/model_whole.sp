@@ -7,8 +7,8 @@ Model bench, whole circuit
 
 * Defaults for a run by hand
 .param vdd=1.8 fin=2e9 vin=0.2
-.param tsettle=5n cycles=16
-.csparam vth={vdd/2} tsettle={tsettle} cycles={cycles}
+.param tsettle=5n cycles=16 flow=2e9 fhigh=8e9
+.csparam vth={vdd/2} tsettle={tsettle} cycles={cycles} flow={flow} fhigh={fhigh}
 
 * Sources
 vsup vdd 0 {vdd}
@@ -25,11 +25,11 @@ cload out 0 50f
 .control
 save v(out)
 
-* Highest input frequency that divides at 200 mVpp, bisected from 2 to 8 GHz
+* Highest input frequency that divides at 200 mVpp, bisected between flow and fhigh
 alterparam vin = 0.2
-let low = 2e9
-let high = 8e9
-let ftrial = 5e9
+let low = flow
+let high = fhigh
+let ftrial = (low + high)/2
 while high - low > 5e7
   alterparam fin = $&ftrial
   reset

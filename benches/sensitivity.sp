@@ -6,7 +6,7 @@ Sensitivity bench
 * Defaults for a run by hand
 .param vdd=1.8 fin=2e9 vin=0.4
 .param tsettle=5n cycles=16
-.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} tstep={0.02/fin}
+.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} tstep={0.02/fin} tmax={0.05/fin}
 .csparam tstop={tsettle + (cycles + 2)*4/fin}
 
 * Sources
@@ -41,7 +41,7 @@ let searching = 1
 while searching
   alterparam vin = $&amplitude
   reset
-  tran $&tstep $&tstop
+  tran $&tstep $&tstop 0 $&tmax
 
   * Count correct cycles after the settle time
   let t0 = -1

@@ -8,7 +8,7 @@ Swing bench
 * rising there, and the charging current of each tail node adds up to 2% to the load drops.
 .param vdd=1.8 fin=0.5e9 vin=1.0
 .param tramp=0.5u tread=1u halves=32
-.csparam fin={fin} halves={halves} tstep={0.01/fin}
+.csparam fin={fin} halves={halves} tstep={0.01/fin} tmax={0.05/fin}
 .csparam tread={ceil(tread*2*fin)/(2*fin)} tstop={ceil(tread*2*fin)/(2*fin) + (halves + 1.5)/(2*fin)}
 
 * Sources
@@ -47,7 +47,7 @@ save v(xdut.xselect.ltail) v(xdut.xselect.mtail) v(xdut.xselect.stail)
 save v(xdut.qp) v(xdut.qn) v(xdut.xmux.mtail)
 save @m.xdut.xbias.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "swing: ramping vdd with vbn discharged, transient to $&tstop s"
-tran $&tstep $&tstop 0 $&tstep uic
+tran $&tstep $&tstop 0 $&tmax uic
 
 * Check that the replica loop has settled
 let replica = v(vdd) - v(xdut.rep)

@@ -241,6 +241,41 @@ def test_circuit_fmax_needs_a_bracket():
         model.circuit_fmax([("whole", {"fin": 5e9, "correct": 16, "cycles": 16})])
 
 
+def divider_with_limit(limit, calls):
+    """A whole-circuit run that bisects like the deck against a known highest frequency."""
+    def run(defaults):
+        calls.append(defaults)
+        low, high = defaults.get("flow", 2e9), defaults.get("fhigh", 8e9)
+        points = []
+        while high - low > 5e7:
+            trial = (low + high) / 2
+            passed = trial <= limit
+            points.append(("whole", {"fin": trial, "correct": 16 if passed else 0, "cycles": 16}))
+            low, high = (trial, high) if passed else (low, trial)
+        return points
+    return run
+
+
+def test_whole_fmax_uses_the_narrow_bracket_around_the_model():
+    calls = []
+    fmax = model.whole_fmax(divider_with_limit(5.02e9, calls), 5.0e9, 1.8)
+    assert len(calls) == 1 and calls[0]["flow"] == pytest.approx(4.6e9)
+    assert 4.97e9 < fmax <= 5.02e9
+
+
+@pytest.mark.parametrize("limit", [3.9e9, 6.1e9])
+def test_whole_fmax_falls_back_to_the_wide_bracket(limit):
+    calls = []
+    fmax = model.whole_fmax(divider_with_limit(limit, calls), 5.0e9, 1.8)
+    assert len(calls) == 2 and "flow" not in calls[1]
+    assert limit - 5e7 < fmax <= limit
+
+
+def test_whole_fmax_fails_when_no_bracket_holds_it():
+    with pytest.raises(model.BenchError):
+        model.whole_fmax(divider_with_limit(9e9, []), 5.0e9, 1.8)
+
+
 def test_missing_or_failed_parameter_is_not_written(tmp_path):
     with pytest.raises(model.BenchError):
         model.write_parameters(tmp_path / "set.txt", {"gain_dc": 8.0})
