@@ -9,7 +9,7 @@ Stage bench
 * Defaults for a run by hand
 .param vdd=1.8 fin=2e9 vin=0.2
 .param tsettle=20n cycles=100
-.csparam fin={fin} tsettle={tsettle} cycles={cycles} tstep={0.01/fin}
+.csparam fin={fin} tsettle={tsettle} cycles={cycles} tstep={0.01/fin} tmax={0.05/fin}
 .csparam tstop={tsettle + (cycles + 2)*2/fin}
 
 * Sources
@@ -30,7 +30,7 @@ xload vdd 0 vbn ck2p ck2n q2p q2n isspra_div2b
 
 .control
 save v(ck2p) v(ck2n)
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let out = v(ck2p) - v(ck2n)
 
 * Count correct cycles of the differential output
