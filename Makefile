@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 TEST_LOGS := build/test
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff pending clean layout layout-png crossings d2s-delay datasheet datasheet-runs flow selftest
+.PHONY: sim test unit signoff pending clean layout extraction layout-png crossings d2s-delay datasheet datasheet-runs flow selftest
 
 # Divide bench at typical, 2.0 GHz and 200 mVpp
 sim:
@@ -22,7 +22,7 @@ sim:
 # The analog configuration runs niced, so it takes the cores that the models configuration leaves
 # idle near its end without stretching the models' long runs towards their time-outs. Each run
 # writes its own log, printed once both have ended.
-test: layout
+test: extraction
 	$(PYTHON) -m pytest -v tests
 	@mkdir -p $(TEST_LOGS); status=0; \
 	  echo "signoff run $(CONFIG) and $(LAYOUT_CONFIG) at once, logs in $(TEST_LOGS)"; \
@@ -36,7 +36,7 @@ test: layout
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+signoff: extraction
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run $(LAYOUT_CONFIG) -j $(JOBS)
 
@@ -44,6 +44,13 @@ signoff: layout
 layout:
 	mkdir -p build/layout
 	$(MAGIC) layout/isspra_div2a.tcl
+
+# div2a's extraction with parallel fingers merged, which every bench simulates
+# Keep this apart from the layout target. The lvs fault rebuilds with make layout, and an extraction
+# there would refuse the faulty layout and stop the build before signoff's own LVS can fail it.
+extraction: layout
+	signoff extract $(LAYOUT_CONFIG) isspra_div2a -D merged= --to build/extracted
+	$(PYTHON) layout/merge_fingers.py build/extracted/isspra_div2a.spice build/extracted/isspra_div2a.merged.spice
 
 # Picture of the drawn div2a for the documents
 layout-png: layout
@@ -57,7 +64,7 @@ flow:
 	flow/run.sh build/flow
 
 # Each block's shortest bench at the crossings, outside CI (results in doc/crossings.rst)
-crossings: layout
+crossings: extraction
 	signoff sim $(CROSSINGS) loop stage --corner $(CROSSING_CORNERS) --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/clock -j $(JOBS)
 	signoff sim $(CROSSINGS) divide --corner $(CROSSING_CORNERS) --at ratio=4 --at fin=0.5e9,2e9 --at vin=0.2 --out build/crossings/divide -j $(JOBS)
 	signoff sim $(CROSSINGS) swing startup idle --corner $(CROSSING_CORNERS) --out build/crossings/bias -j $(JOBS)
@@ -66,13 +73,13 @@ crossings: layout
 	signoff sim $(CROSSINGS) mode_change --corner $(CROSSING_CORNERS) --at fin=2e9 --at vin=0.2 --out build/crossings/mode_change -j $(JOBS)
 
 # Converter delay at the four corners in both modes, outside CI (results in doc/datasheet.rst)
-d2s-delay: layout
+d2s-delay: extraction
 	signoff sim $(CROSSINGS) d2s_delay --corner tt,ss_hot,ss_cold,ff_cold --at ratio=4,8 --out build/d2s_delay -j $(JOBS)
 
 # Datasheet sweeps, outside CI (the plots also read the last sign-off run)
 SWEEP_FIN := 0.3e9,0.5e9,1e9,1.5e9,2e9,2.5e9,3e9,3.5e9,4e9,4.5e9,5e9,5.5e9,6e9
 CURRENT_FIN := 0.5e9,1e9,1.5e9,2e9,2.5e9,3e9
-datasheet-runs: layout
+datasheet-runs: extraction
 	signoff sim $(CONFIG) sensitivity --corner tt,ss_hot --at fin=$(SWEEP_FIN) --samples 0 --out build/datasheet/sensitivity -j $(JOBS)
 	signoff sim $(CONFIG) divide --corner tt --at fin=$(CURRENT_FIN) --at vin=0.2 --out build/datasheet/current -j $(JOBS)
 	signoff sim $(CONFIG) model --corner tt,ss_hot --out build/datasheet/model -j $(JOBS)
@@ -99,11 +106,11 @@ clean:
 # The select's first latch brought to balance against q3 at ss_hot, outside CI (results in doc/datasheet.rst)
 # The mode_change bench runs the metastability deck in place of its own. That deck prints no settle
 # time, so signoff sim reports the settle row unmeasured and exits non-zero, which is ignored here.
-metastability: layout
+metastability: extraction
 	-signoff sim $(CONFIG) mode_change -D change_deck=metastability --corner ss_hot --out build/metastability -j 1
 
 # Start-up with div8 high at every corner, outside CI (results in doc/datasheet.rst)
-startup-div8: layout
+startup-div8: extraction
 	signoff sim $(CONFIG) startup --corner tt,ss_hot,ss_cold,ff_cold --at ratio=8 --out build/startup-div8 -j 2
 
 .PHONY: metastability startup-div8
