@@ -49,6 +49,7 @@ layout:
 # Keep this apart from the layout target. The lvs fault rebuilds with make layout, and an extraction
 # there would refuse the faulty layout and stop the build before signoff's own LVS can fail it.
 extraction: layout
+	rm -f build/extracted/isspra_div2a.merged.spice
 	signoff extract $(LAYOUT_CONFIG) isspra_div2a -D merged= --to build/extracted
 	$(PYTHON) layout/merge_fingers.py build/extracted/isspra_div2a.spice build/extracted/isspra_div2a.merged.spice
 

@@ -120,6 +120,8 @@ def merged_card(fingers):
         totals["ps"] += sizes.get("ps" if same else "pd", 0.0)
 
     # Write the per-copy share, which m multiplies back to the totals
+    # BSIM4 with perMod 1 takes w off each perimeter but leaves a zero one at zero, so a merged dummy
+    # with a zero-perimeter finger keeps about w less sidewall on its net (0.13 fF at w=4 on sky130).
     count = len(fingers)
     written = []
     for key, value in params.items():
@@ -159,6 +161,7 @@ def main(argv):
     if len(argv) != 3:
         sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
     source, target = Path(argv[1]), Path(argv[2])
+    target.unlink(missing_ok=True)
     if not source.is_file():
         sys.exit(f"merge_fingers: {source} is missing: run signoff extract first")
 

@@ -154,8 +154,9 @@ def test_the_script_writes_the_merged_netlist(tmp_path):
 @pytest.mark.parametrize("case, words", [("merge_missing.spice", "is missing"),
                                          ("merge_garbled.spice", "four nets")])
 def test_the_script_fails_on_a_missing_or_garbled_netlist(tmp_path, case, words):
-    print(f"running the script on {case}")
+    print(f"running the script on {case} over an older output")
     target = tmp_path / "merged.spice"
+    target.write_text("* an older merge\n")
     result = subprocess.run([sys.executable, SCRIPT, CASES / case, target],
                             capture_output=True, text=True)
     assert result.returncode != 0
