@@ -5,14 +5,14 @@ Mode change bench
 
 * Defaults for a run by hand
 .param vdd=1.8 fin=2e9 vin=0.2
-.param tsettle=20n spacing=5 changes=16
+.param tsettle=20n spacing=5 changes=16 step_fraction=0.05
 
 * Change times
 * Successive changes lie spacing q3 periods and half an input period apart. Each direction then
 * steps by an eighth of a q3 period from one change to the next, and lands at eight phases.
 .param gap={(8*spacing + 0.5)/fin} tfirst={tsettle + 16/fin}
 .csparam fin={fin} vth={vdd/2} tsettle={tsettle} changes={changes} gap={gap} tfirst={tfirst}
-.csparam tstep={0.01/fin} tmax={0.05/fin} tstop={tfirst + changes*gap}
+.csparam tstep={0.01/fin} tmax={step_fraction/fin} tstop={tfirst + changes*gap}
 
 * Sources
 vsup vdd 0 {vdd}

@@ -6,7 +6,10 @@ import pytest
 
 STAND_IN = "top_mode_change.spice"
 FIN = 2e9
-AT_2GHZ = dict(vdd=1.8, fin=FIN, vin=0.2)
+# The stand-in's transmission lines and switched sources need a step cap of a hundredth of an input
+# period to hold the tolerances below. The transistor circuit gave the same figures within 2 ps
+# at the bench's default of a twentieth.
+AT_2GHZ = dict(vdd=1.8, fin=FIN, vin=0.2, step_fraction=0.01)
 
 # Stand-in timing, as in top_mode_change.spice
 DC = 100e-12
