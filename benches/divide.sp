@@ -35,6 +35,8 @@ meas tran t0 when v(out)=vth rise=1 td=tsettle
 let correct = 0
 let k = 1
 let tlast = t0
+let odd_sum = 0
+let even_sum = 0
 while t0 > 0 and k <= cycles
   let tedge = -1
   meas tran tedge when v(out)=vth rise=$&k td=t0+0.1/fin
@@ -44,11 +46,28 @@ while t0 > 0 and k <= cycles
   if abs(tedge - t0 - ratio*k/fin) < 0.5/fin
     let correct = correct + 1
   end
+  if floor(k/2)*2 eq k
+    let even_sum = even_sum + tedge - tlast
+  else
+    let odd_sum = odd_sum + tedge - tlast
+  end
   let tlast = tedge
   let k = k + 1
 end
 if t0 > 0
   echo "cycles = $&correct"
+end
+
+* Difference between the mean odd and the mean even period
+* Its magnitude is printed, because a signed figure that reads a hair under zero fails a lone
+* maximum. It is printed only when every counted cycle is correct.
+if t0 > 0 and cycles >= 2 and correct eq cycles
+  let odd_count = cycles - floor(cycles/2)
+  let even_count = floor(cycles/2)
+  let alternation_ps = 1e12*abs(odd_sum/odd_count - even_sum/even_count)
+  echo "alternation_ps = $&alternation_ps"
+else
+  echo "divide: no alternation figure, $&correct of $&cycles cycles correct"
 end
 
 * Mean supply current over the counted cycles

@@ -9,6 +9,7 @@ def test_ideal_divider_counts_every_cycle(bench):
     figures = bench("divide", "top_divide_by_4.spice", **AT_2GHZ)
     assert figures["cycles"] == [100]
     assert figures["idd_ma"] == [pytest.approx(1.0, rel=1e-3)]
+    assert figures["alternation_ps"] == [pytest.approx(0, abs=0.02)]
 
 
 def test_ideal_divider_at_the_low_end(bench):
@@ -65,3 +66,35 @@ def test_select_stand_in_divides_by_4_with_div8_low(bench):
 def test_divider_that_ignores_div8_counts_nothing_at_ratio_8(bench):
     figures = bench("divide", "top_divide_by_4.spice", ratio=8, **AT_2GHZ)
     assert figures["cycles"] == [0]
+
+
+def test_long_odd_periods_read_twice_the_shift(bench):
+    figures = bench("divide", "divide_alternating.spice", shift=1e-12, **AT_2GHZ)
+    assert figures["cycles"] == [100]
+    assert figures["alternation_ps"] == [pytest.approx(2.0, abs=0.02)]
+
+
+def test_long_even_periods_read_the_same_magnitude(bench):
+    figures = bench("divide", "divide_alternating.spice", shift=-1.5e-12, **AT_2GHZ)
+    assert figures["cycles"] == [100]
+    assert figures["alternation_ps"] == [pytest.approx(3.0, abs=0.02)]
+
+
+def test_alternation_at_the_low_end(bench):
+    figures = bench("divide", "divide_alternating.spice", shift=0.2e-12,
+                    vdd=1.62, fin=0.5e9, vin=0.2)
+    assert figures["cycles"] == [100]
+    assert figures["alternation_ps"] == [pytest.approx(0.4, abs=0.02)]
+
+
+def test_alternation_over_an_odd_count(bench):
+    figures = bench("divide", "divide_alternating.spice", shift=1e-12, cycles=99, **AT_2GHZ)
+    assert figures["cycles"] == [99]
+    assert figures["alternation_ps"] == [pytest.approx(2.0, abs=0.02)]
+
+
+@pytest.mark.parametrize("stand_in", ["top_missing_edge.spice", "top_extra_edge.spice",
+                                      "top_slow_drift.spice", "top_stopped.spice"])
+def test_broken_output_prints_no_alternation(bench, stand_in):
+    figures = bench("divide", stand_in, **AT_2GHZ)
+    assert "alternation_ps" not in figures
