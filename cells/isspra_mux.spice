@@ -43,7 +43,7 @@ xselb mb selp mdrop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2
 * Tail
 xdrop1 mdrop drop1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; two units drop 0.2 V, as in div2b
 xdrop2 drop1 mtail vss sky130_fd_pr__res_high_po w=1.41 l=1.25
-xtail mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; six replica fingers, 0.175 mA; one mismatch draw, the tail's offset moves only the swing
+xtail mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6   ; six replica fingers, 0.175 mA, one shared draw that moves only the swing
 
 * Wire loads
 cw_ma ma vss 2f

@@ -46,7 +46,7 @@ xldrop3 ldrop2 ldrop3 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xldrop4 ldrop3 ldrop4 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xldrop5 ldrop4 ldrop5 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xldrop6 ldrop5 ltail vss sky130_fd_pr__res_high_po w=1.41 l=1.25
-xltail ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; two replica fingers, 58 uA; one mismatch draw for both, no row reads this tail's offset
+xltail ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2   ; two replica fingers, 58 uA, one shared draw that mult scales to the whole width
 
 * Master latch, tracks while clkp is high
 xmrp1 vdd mrp1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; as the first latch
@@ -85,7 +85,7 @@ xmdrop3 mdrop2 mdrop3 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xmdrop4 mdrop3 mdrop4 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xmdrop5 mdrop4 mdrop5 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xmdrop6 mdrop5 mtail vss sky130_fd_pr__res_high_po w=1.41 l=1.25
-xmtail mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as the first latch
+xmtail mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2   ; as the first latch
 
 * Slave latch, tracks while clkn is high
 * Its delay after q3 falls is part of the change-over, so it runs at half a div2b latch.
@@ -115,7 +115,7 @@ xsdrop1 sdrop sdrop1 vss sky130_fd_pr__res_high_po w=1.41 l=1.25   ; four units 
 xsdrop2 sdrop1 sdrop2 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xsdrop3 sdrop2 sdrop3 vss sky130_fd_pr__res_high_po w=1.41 l=1.25
 xsdrop4 sdrop3 stail vss sky130_fd_pr__res_high_po w=1.41 l=1.25
-xstail stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; three replica fingers, 87.5 uA; one mismatch draw, no row reads this tail's offset
+xstail stail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3   ; three replica fingers, 87.5 uA, one shared draw
 
 * Wire loads
 cw_lp lp vss 2f
