@@ -6,7 +6,13 @@ Divide bench
 * Defaults for a run by hand
 .param vdd=1.8 fin=2e9 vin=0.2 ratio=4
 .param tsettle=20n cycles=100
-.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} ratio={ratio} tstep={0.02/fin}
+.csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} ratio={ratio}
+
+* Cap the step
+* alternation_ps moved at ff_cold and at 0.5 GHz under a cap looser than 0.02 of an input period,
+* so the divide-by-4 mode keeps that. With div8 high only the count and the supply current are
+* read, and neither moved at 0.05.
+.csparam tstep={(ratio == 8 ? 0.05 : 0.02)/fin}
 .csparam tstop={tsettle + (cycles + 2)*ratio/fin}
 
 * Sources
@@ -30,6 +36,8 @@ save v(out) i(vsup)
 tran $&tstep $&tstop
 
 * Count correct cycles
+* meas can place t0 a little before tsettle, inside the step that spans it, so each later search
+* starts half an input period after t0 to pass that edge.
 let t0 = -1
 meas tran t0 when v(out)=vth rise=1 td=tsettle
 let correct = 0
@@ -39,7 +47,7 @@ let odd_sum = 0
 let even_sum = 0
 while t0 > 0 and k <= cycles
   let tedge = -1
-  meas tran tedge when v(out)=vth rise=$&k td=t0+0.1/fin
+  meas tran tedge when v(out)=vth rise=$&k td=t0+0.5/fin
   if tedge < 0
     break
   end
@@ -60,14 +68,19 @@ end
 
 * Difference between the mean odd and the mean even period
 * Its magnitude is printed, because a signed figure that reads a hair under zero fails a lone
-* maximum. It is printed only when every counted cycle is correct.
-if t0 > 0 and cycles >= 2 and correct eq cycles
-  let odd_count = cycles - floor(cycles/2)
-  let even_count = floor(cycles/2)
-  let alternation_ps = 1e12*abs(odd_sum/odd_count - even_sum/even_count)
-  echo "alternation_ps = $&alternation_ps"
+* maximum. It is printed only in the divide-by-4 mode, whose step cap resolves it, and only when
+* every counted cycle is correct.
+if ratio eq 8
+  echo "divide: alternation is not read with div8 high"
 else
-  echo "divide: no alternation figure, $&correct of $&cycles cycles correct"
+  if t0 > 0 and cycles >= 2 and correct eq cycles
+    let odd_count = cycles - floor(cycles/2)
+    let even_count = floor(cycles/2)
+    let alternation_ps = 1e12*abs(odd_sum/odd_count - even_sum/even_count)
+    echo "alternation_ps = $&alternation_ps"
+  else
+    echo "divide: no alternation figure, $&correct of $&cycles cycles correct"
+  end
 end
 
 * Mean supply current over the counted cycles

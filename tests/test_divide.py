@@ -49,6 +49,7 @@ def test_divide_by_8_when_div8_is_high(bench):
     figures = bench("divide", "top_divide_select.spice", ratio=8, **AT_2GHZ)
     assert figures["cycles"] == [100]
     assert figures["idd_ma"] == [pytest.approx(1.2, rel=1e-3)]
+    assert "alternation_ps" not in figures
 
 
 def test_divide_by_8_at_the_low_end(bench):
@@ -61,6 +62,7 @@ def test_select_stand_in_divides_by_4_with_div8_low(bench):
     figures = bench("divide", "top_divide_select.spice", ratio=4, **AT_2GHZ)
     assert figures["cycles"] == [100]
     assert figures["idd_ma"] == [pytest.approx(1.0, rel=1e-3)]
+    assert figures["alternation_ps"] == [pytest.approx(0, abs=0.02)]
 
 
 def test_divider_that_ignores_div8_counts_nothing_at_ratio_8(bench):
