@@ -66,7 +66,7 @@ if t0 > 0
   echo "cycles = $&correct"
 end
 
-* Difference between the mean odd and the mean even period
+* Compare the odd and the even periods
 * Its magnitude is printed, because a signed figure that reads a hair under zero fails a lone
 * maximum. It is printed only in the divide-by-4 mode, whose step cap resolves it, and only when
 * every counted cycle is correct.
