@@ -114,4 +114,8 @@ metastability: extraction
 startup-div8: extraction
 	signoff sim $(CONFIG) startup --corner tt,ss_hot,ss_cold,ff_cold --at ratio=8 --out build/startup-div8 -j 2
 
-.PHONY: metastability startup-div8
+# Alternation of out's periods with div8 high at every corner, at the finer step, outside CI (results in doc/datasheet.rst)
+alternation-div8: extraction
+	signoff sim $(CONFIG) divide --corner tt,ss_hot,ss_cold,ff_cold --at ratio=8 --at fin=2e9 --at vin=0.2 --at fine=1 --out build/alternation-div8 -j $(JOBS)
+
+.PHONY: metastability startup-div8 alternation-div8

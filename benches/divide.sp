@@ -5,14 +5,15 @@ Divide bench
 
 * Defaults for a run by hand
 .param vdd=1.8 fin=2e9 vin=0.2 ratio=4
-.param tsettle=20n cycles=100
+.param tsettle=20n cycles=100 fine=0
 .csparam fin={fin} vth={vdd/2} tsettle={tsettle} cycles={cycles} ratio={ratio}
 
 * Cap the step
 * alternation_ps moved at ff_cold and at 0.5 GHz under a cap looser than 0.02 of an input period,
-* so the divide-by-4 mode keeps that. With div8 high only the count and the supply current are
-* read, and neither moved at 0.05.
-.csparam tstep={(ratio == 8 ? 0.05 : 0.02)/fin}
+* so the divide-by-4 mode keeps that. With div8 high the rows read only the count and the supply
+* current, and neither moved at 0.05. Set fine=1 to read the alternation with div8 high.
+.csparam coarse={ratio == 8 && fine == 0 ? 1 : 0}
+.csparam tstep={(ratio == 8 && fine == 0 ? 0.05 : 0.02)/fin}
 .csparam tstop={tsettle + (cycles + 2)*ratio/fin}
 
 * Sources
@@ -68,10 +69,10 @@ end
 
 * Compare the odd and the even periods
 * Its magnitude is printed, because a signed figure that reads a hair under zero fails a lone
-* maximum. It is printed only in the divide-by-4 mode, whose step cap resolves it, and only when
-* every counted cycle is correct.
-if ratio eq 8
-  echo "divide: alternation is not read with div8 high"
+* maximum. It is printed only under the finer step cap, which resolves it, and only when every
+* counted cycle is correct.
+if coarse
+  echo "divide: alternation is not read with div8 high at the coarse step"
 else
   if t0 > 0 and cycles >= 2 and correct eq cycles
     let odd_count = cycles - floor(cycles/2)

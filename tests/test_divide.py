@@ -89,6 +89,13 @@ def test_alternation_at_the_low_end(bench):
     assert figures["alternation_ps"] == [pytest.approx(0.4, abs=0.02)]
 
 
+def test_alternation_with_div8_high_at_the_fine_step(bench):
+    figures = bench("divide", "divide_alternating.spice", shift=-1e-12, n=8, ratio=8, fine=1,
+                    **AT_2GHZ)
+    assert figures["cycles"] == [100]
+    assert figures["alternation_ps"] == [pytest.approx(2.0, abs=0.02)]
+
+
 def test_alternation_over_an_odd_count(bench):
     figures = bench("divide", "divide_alternating.spice", shift=1e-12, cycles=99, **AT_2GHZ)
     assert figures["cycles"] == [99]

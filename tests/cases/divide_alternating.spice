@@ -1,8 +1,8 @@
-* Divide-by-4 stand-in whose odd periods are 2*shift longer than its even ones
-.param shift=1p
+* Divide-by-n stand-in whose odd periods are 2*shift longer than its even ones
+.param shift=1p n=4
 .subckt isspra_top vdd vss inp inn iref div8 out
-vfirst first vss pulse(0 {vdd} {1.3/fin} 20p 20p {2/fin-20p} {8/fin})
-vsecond second vss pulse(0 {vdd} {5.3/fin + shift} 20p 20p {2/fin-20p} {8/fin})
+vfirst first vss pulse(0 {vdd} {1.3/fin} 20p 20p {n/2/fin-20p} {2*n/fin})
+vsecond second vss pulse(0 {vdd} {(1.3 + n)/fin + shift} 20p 20p {n/2/fin-20p} {2*n/fin})
 bout out vss v = v(first, vss) + v(second, vss)
 rsupply vdd vss 1.8k
 * Pin terminations
