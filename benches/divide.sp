@@ -12,7 +12,7 @@ Divide bench
 * alternation_ps moved at ff_cold and at 0.5 GHz under a cap looser than 0.02 of an input period,
 * so the divide-by-4 mode keeps that. With div8 high the rows read only the count and the supply
 * current, and neither moved at 0.05. Set fine=1 to read the alternation with div8 high.
-.csparam coarse={ratio == 8 && fine == 0 ? 1 : 0}
+.csparam fine={fine} coarse={ratio == 8 && fine == 0 ? 1 : 0}
 .csparam tstep={(ratio == 8 && fine == 0 ? 0.05 : 0.02)/fin}
 .csparam tstop={tsettle + (cycles + 2)*ratio/fin}
 
