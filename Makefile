@@ -107,3 +107,9 @@ startup-div8: layout
 	signoff sim $(CONFIG) startup --corner tt,ss_hot,ss_cold,ff_cold --at ratio=8 --out build/startup-div8 -j 2
 
 .PHONY: metastability startup-div8
+
+# Supply-induced jitter with div8 high against a divide-by-8 of the kit's flip-flops, outside CI
+supply-jitter-divide8: layout
+	signoff sim $(CONFIG) supply_jitter --corner tt,ss_hot,ss_cold,ff_cold --at ratio=8 --at fin=0.5e9 --at vin=0.2 --at ftone=1e6,1e7,5e7 --out build/supply-jitter-divide8 -j 2
+
+.PHONY: supply-jitter-divide8

@@ -7,15 +7,16 @@ Supply jitter bench
 
 * Defaults for a run by hand
 .param vdd=1.8 fin=0.5e9 vin=0.2 ratio=4 vtone=0.02
-.param ftone1=1e6 ftone2=10e6 ftone3=50e6
+.param ftone=0 ftone1=1e6 ftone2=10e6 ftone3=50e6
 .param tsettle=200n step_fraction=0.01
 .csparam fin={fin} ratio={ratio} vth={vdd/2} tsettle={tsettle} tstep={step_fraction/fin}
-.csparam ftone1={ftone1} ftone2={ftone2} ftone3={ftone3}
+.csparam ftone={ftone} ftone1={ftone1} ftone2={ftone2} ftone3={ftone3}
 
-* Prescaler supply with its three tones, and input
-vsup vdd tone2 sin({vdd} {vtone/2} {ftone1})
-vsuptone2 tone2 tone3 sin(0 {vtone/2} {ftone2})
-vsuptone3 tone3 0 sin(0 {vtone/2} {ftone3})
+* Prescaler supply and input
+* A tone at ftone runs alone. With ftone = 0 the three tones run together.
+vsup vdd tone2 sin({vdd} {vtone/2} {ftone > 0 ? ftone : ftone1})
+vsuptone2 tone2 tone3 sin(0 {ftone > 0 ? 0 : vtone/2} {ftone2})
+vsuptone3 tone3 0 sin(0 {ftone > 0 ? 0 : vtone/2} {ftone3})
 vsp sp 0 sin(0 {vin/4} {fin})
 rsp sp inp 50
 vsn sn 0 sin(0 {-vin/4} {fin})
@@ -36,9 +37,9 @@ xsquare1 clockin 0 0 vddclock vddclock clockbar sky130_fd_sc_hd__inv_1
 xsquare2 clockbar 0 0 vddclock vddclock clockref sky130_fd_sc_hd__inv_2
 
 * CMOS reference on its own supply with the same tones
-vref vddref reftone2 sin({vdd} {vtone/2} {ftone1})
-vreftone2 reftone2 reftone3 sin(0 {vtone/2} {ftone2})
-vreftone3 reftone3 0 sin(0 {vtone/2} {ftone3})
+vref vddref reftone2 sin({vdd} {vtone/2} {ftone > 0 ? ftone : ftone1})
+vreftone2 reftone2 reftone3 sin(0 {ftone > 0 ? 0 : vtone/2} {ftone2})
+vreftone3 reftone3 0 sin(0 {ftone > 0 ? 0 : vtone/2} {ftone3})
 xflop1 clockref q1n 0 0 vddref vddref q1 q1n sky130_fd_sc_hd__dfxbp_1
 xflop2 q1 q2n 0 0 vddref vddref q2 q2n sky130_fd_sc_hd__dfxbp_1
 cloadref outref 0 50f
@@ -69,14 +70,19 @@ if (ratio ne 4) & (ratio ne 8)
 end
 
 * Name each tone by its frequency in MHz
+let tone_count = 3
 let tones = vector(3)
 let tones[0] = ftone1
 let tones[1] = ftone2
 let tones[2] = ftone3
+if ftone > 0
+  let tone_count = 1
+  let tones = vector(3)*0 + ftone
+end
 let period = ratio/fin
 let nyquist = 0.5/period
 let t = 0
-while t < 3
+while t < tone_count
   let tone = tones[t]
   let tone_mhz = floor(tone/1e6 + 0.5)
   if (tone le 0) | (abs(tone - 1e6*tone_mhz) gt 1e-6*tone)
@@ -106,7 +112,7 @@ while abs(count*period - window) gt 1e-6*window
   end
 end
 let t = 0
-while t < 3
+while t < tone_count
   let tone = tones[t]
   let tone_periods = window*tone
   if abs(tone_periods - floor(tone_periods + 0.5)) gt 1e-6*tone_periods
@@ -117,27 +123,29 @@ while t < 3
 end
 
 * List the frequencies that the fit carries
-* Each tone and its second harmonic are fitted at their alias where they lie above the edges'
-* Nyquist rate. The third harmonics and the tones' sums and differences are fitted only below it,
-* because at 50 MHz and four output edges the edges sample five phases of the tone, so its third
-* aliases onto its second. The tones take the first three places and their second harmonics the
-* next three.
+* Over a few tone periods a sine is not orthogonal to the drift term, so a harmonic or a product of
+* two tones that the fit leaves out reads as drift. Without the second and third harmonics the
+* reference's 1 MHz fit refused ss_cold for drift. Each tone and its second harmonic are fitted at
+* their alias where they lie above the edges' Nyquist rate. The third harmonics and the tones' sums
+* and differences are fitted only below it, because at 50 MHz the divide-by-4's edges sample five
+* phases of the tone and its third harmonic aliases onto its second. The tones come first in the
+* list and their second harmonics next.
 let carried = vector(15)*0
-let carried[0] = tones[0]
-let carried[1] = tones[1]
-let carried[2] = tones[2]
-let carried[3] = 2*tones[0]
-let carried[4] = 2*tones[1]
-let carried[5] = 2*tones[2]
-let frequencies = 6
 let t = 0
-while t < 3
+while t < tone_count
+  let carried[t] = tones[t]
+  let carried[tone_count + t] = 2*tones[t]
+  let t = t + 1
+end
+let frequencies = 2*tone_count
+let t = 0
+while t < tone_count
   if 3*tones[t] lt nyquist
     let carried[frequencies] = 3*tones[t]
     let frequencies = frequencies + 1
   end
   let u = t + 1
-  while u < 3
+  while u < tone_count
     let sum = tones[t] + tones[u]
     let difference = abs(tones[t] - tones[u])
     if sum lt nyquist
@@ -155,7 +163,8 @@ end
 
 * Refuse a fit whose terms fall together within the window
 * Edges sample every frequency at its alias between zero and their Nyquist rate. Two terms closer
-* than half a bin of the window, or one that close to zero or to the Nyquist rate, can't be told apart.
+* than half a bin of the window, or one within a quarter bin of zero or of the Nyquist rate, can't
+* be told apart. With an odd count of edges the highest bin lies half a bin under the Nyquist rate.
 let bin = 1/window
 let aliases = vector(frequencies)*0
 let m = 0
@@ -163,7 +172,7 @@ while m < frequencies
   let frequency = carried[m]
   let aliases[m] = abs(frequency - 2*nyquist*floor(frequency/(2*nyquist) + 0.5))
   let alias = aliases[m]
-  if (alias lt 0.5*bin) | (alias gt nyquist - 0.5*bin)
+  if (alias lt 0.25*bin) | (alias gt nyquist - 0.25*bin)
     echo "supply_jitter: error: the term at $&frequency Hz falls on a constant or on the edges' Nyquist rate ($&nyquist Hz)"
     quit 1
   end
@@ -182,7 +191,7 @@ let terms = 2 + 2*frequencies
 
 save v(out) v(outref) v(xdut.qp) v(xdut.qn) v(xdut.vbn) v(xdut.vddq)
 let tstop = tsettle + window + 2*period
-echo "supply_jitter: transient to $&tstop s, tones at $&tones Hz, $&frequencies frequencies in the fit"
+echo "supply_jitter: transient to $&tstop s, $&tone_count tones from $&lowest Hz, $&frequencies frequencies in the fit"
 tran $&tstep $&tstop
 
 * Refuse a deck without the quiet rail
@@ -321,9 +330,10 @@ foreach signal prescaler reference divider
     let amplitudes = vector(3)*0
     let harmonics = vector(3)*0
     let t = 0
-    while t < 3
+    while t < tone_count
+      let harmonic_term = 2 + 2*(tone_count + t)
       let amplitudes[t] = sqrt(coef[2 + 2*t]^2 + coef[3 + 2*t]^2)
-      let harmonics[t] = sqrt(coef[8 + 2*t]^2 + coef[9 + 2*t]^2)
+      let harmonics[t] = sqrt(coef[harmonic_term]^2 + coef[harmonic_term + 1]^2)
       let t = t + 1
     end
     let tone_$signal = amplitudes
@@ -333,8 +343,9 @@ foreach signal prescaler reference divider
     let pp_$signal = vecmax(residual) - vecmin(residual)
 
     * Refuse a signal that still drifts
-    * The converter's gates settle with a time constant of up to 28 ns, so 200 ns leaves well under
-    * 1 ps of drift. More means that the run started too early.
+    * More than 1 ps means that the run started too early. With the three tones together a longer
+    * settle lowers the prescaler's drift, which the rail's gate filter leaves after the 1 MHz tone
+    * starts, but not the reference's.
     let drift_now = drift_$signal
     if abs(drift_now) gt 1
       echo "$signal drifts by $&drift_now ps over the window, not settled"
@@ -359,7 +370,7 @@ if valid
   let worst_mhz = 0
   let undecided = 0
   let t = 0
-  while t < 3
+  while t < tone_count
     let tone = tones[t]
     let tone_mhz = floor(tone/1e6 + 0.5)
     set mhz = "$&tone_mhz"
@@ -404,7 +415,7 @@ if valid
     let rail_pp_mv = 1000*(rail_max - rail_min)
     echo "{$rail}_pp_mv = $&rail_pp_mv"
     let t = 0
-    while t < 3
+    while t < tone_count
       let tone = tones[t]
       let tone_mhz = floor(tone/1e6 + 0.5)
       set mhz = "$&tone_mhz"

@@ -111,6 +111,23 @@ def test_divide_by_8_samples_the_fastest_tone_at_its_alias(bench):
     assert "harmonic_50mhz_ps" not in figures
 
 
+@pytest.mark.parametrize("ftone, ratio", [(1e7, 4), (1e7, 8), (5e7, 4)])
+def test_one_tone_alone(bench, ftone, ratio):
+    # 1e-6 of time over the 400 ns window, less one output period
+    figures = figures_of(bench, ftone=ftone, ratio=ratio, ftone1=0.5*ftone, ftone2=ftone,
+                         ftone3=2*ftone, tie_top1=0, tie_top2="3p", tie_top3=0, tie_ref1=0,
+                         tie_ref2="5p", tie_ref3=0, rate_top="1e-6", vbn_tone2="2m")
+    mhz = f"{ftone / 1e6:g}mhz"
+    assert figures[f"tone_{mhz}_ps"] == [pytest.approx(3, rel=0.02)]
+    assert figures[f"ref_tone_{mhz}_ps"] == [pytest.approx(5, rel=0.02)]
+    assert figures[f"ratio_{mhz}"] == [pytest.approx(0.6, rel=0.03)]
+    assert figures["ratio"] == [pytest.approx(0.6, rel=0.03)]
+    assert figures[f"vbn_tone_{mhz}_mvpp"] == [pytest.approx(4, rel=0.02)]
+    assert figures["drift_ps"] == [pytest.approx(0.4 - ratio*2e-3, abs=0.04)]
+    assert (f"harmonic_{mhz}_ps" in figures) == (ftone*ratio < 1.25e8)
+    assert len([name for name in figures if name.startswith("ratio_")]) == 1
+
+
 @pytest.mark.parametrize("stop", ["stop_top", "stop_ref"])
 def test_stopped_output_prints_no_figure(bench, stop):
     figures = figures_of(bench, **{stop: "400n"})
