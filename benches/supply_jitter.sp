@@ -215,7 +215,8 @@ foreach signal prescaler reference divider
   * A measure prints its result with seven digits and keeps only those, which is 1 ps at 1 us, so
   * each crossing is measured as a delay from a start on a 0.1 ns grid that prints exactly. A
   * crossing within a time step of the start is misplaced by picoseconds, so a first crossing less
-  * than 0.1/fin after tsettle is skipped.
+  * than 0.1/fin after tsettle is skipped. Such a crossing can even read as a negative delay, which
+  * is taken as a crossing at the start.
   echo "supply_jitter: timing $signal"
   let times = vector(count)*0 - 1
   let tfrom = tsettle
@@ -223,7 +224,10 @@ foreach signal prescaler reference divider
   while k < count
     let delay = -1
     meas tran delay trig at=$&tfrom targ $signal val=0 rise=1 td=$&tfrom
-    if delay le 0
+    if (delay le 0) & (delay gt -0.1/fin) & (tfrom = tsettle)
+      let delay = 0
+    end
+    if (delay lt 0) | ((delay = 0) & (tfrom > tsettle))
       break
     end
     let edge = tfrom + delay
