@@ -118,4 +118,8 @@ startup-div8: extraction
 alternation-div8: extraction
 	signoff sim $(CONFIG) divide --corner tt,ss_hot,ss_cold,ff_cold --at ratio=8 --at fin=2e9 --at vin=0.2 --at fine=1 --out build/alternation-div8 -j $(JOBS)
 
-.PHONY: metastability startup-div8 alternation-div8
+# Supply-induced jitter with div8 high against a divide-by-8 of the kit's flip-flops, outside CI (results in doc/datasheet.rst)
+supply-jitter-divide8: extraction
+	signoff sim $(CONFIG) supply_jitter --corner tt,ss_hot,ss_cold,ff_cold --at ratio=8 --at fin=0.5e9 --at vin=0.2 --at ftone=1e6,1e7,5e7 --out build/supply-jitter-divide8 -j $(JOBS)
+
+.PHONY: metastability startup-div8 alternation-div8 supply-jitter-divide8
