@@ -353,3 +353,38 @@ Reference refused at ss_cold and 1 MHz
 
 Mode-change plot read the wrong file format
    The datasheet's plot generator was written for ngspice's default wrdata layout, four columns with the time repeated before each vector, while the mode_change bench writes one time scale with named columns (time, div8, out), so `make datasheet` stopped on the first line of the bench's file. The reader now takes the bench's layout and refuses a file whose header is not time, div8 and out in that order. The same run stopped again on the supply_jitter case that printed no figure (ss_cold, 1 MHz). That case is now drawn as an empty slot marked "no figure", and the generator prints a line saying so (`make datasheet` of 2026-12-21 on the sign-off run of 29c2bbb).
+
+Run-time cut and the divide-by-4 pattern
+----------------------------------------
+
+The entries of this section come from ``signoff sim`` runs of 2026-12-21 at -j 1, one bench at one or four corners, timed with /usr/bin/time on this 8-core AMD EPYC machine while other runs shared it, with div2a extracted and the other blocks as schematics.
+
+A looser step cap moved the duty cycle
+   With the duty bench's step cap at 50 ps in place of 20 ps, four runs at tt (two samples in each mode) took 56 s of CPU in place of 114 s, but every duty figure fell by 0.13 to 0.29 points (51.23 to 50.95% for the first divide-by-4 sample). The bench's own settle rule holds the figure within 0.1 points, so the cap stays at 20 ps.
+
+The mode_change stand-in needs a finer step than the circuit
+   With the step cap at a twentieth of an input period, mode_change at tt took 29 s of CPU in place of 120 s and its figures moved by 2 ps at most (shortest pulse 0.8685 to 0.8704 of 2/fin, change-over 244.6 to 245.5 ps). The stand-in of its unit tests, whose edges come from transmission lines and switched sources, then read a select past the window 4 to 6 ps early and failed two tests, as in the earlier attempt at a fiftieth. The cap became a deck parameter, step_fraction, and the unit tests set it to a hundredth, where the stand-in's edges are placed within the tests' tolerances.
+
+Extraction in the layout target stopped the LVS fault's build
+   The cross_drain_swapped fault rebuilds the layout with ``make layout``. With the extraction and the finger merge in that target, ``signoff extract`` refused the faulty layout and the build stopped before signoff's own LVS could fail it. The extraction and the merge now have their own target, extraction, on which the sign-off targets depend.
+
+signoff extract wrote the project's netlist once it was named
+   Once div2a's cell carried the extracted key, ``signoff extract`` wrote that netlist in place of Magic's, so the merge would have read its own output, or failed on a clean clone. The analog configuration names the merged netlist through the variable merged, and the extraction target clears it (-D merged=) to get Magic's netlist.
+
+A stale merged netlist would have passed
+   signoff compares the project's own netlist with the schematic, never with the layout, so a merged netlist left from an older layout would have been simulated without complaint. The extraction target and the merge script both delete the old file before writing it.
+
+Merged dummies keep slightly less sidewall
+   The kit's models take the width off a perimeter but leave a zero perimeter at zero. A merged group of dummy fingers in which some finger had a zero perimeter therefore keeps about 4 um, 0.13 fF, less sidewall on each of the six tail nets. Every figure of the stage bench at tt and ss_hot printed the same from both netlists, and the first edge moved by 0.01 to 0.11 ps. It was left as it is.
+
+q3 alternated the divide-by-4 output periods
+   In the divide-by-4 mode the deselected pair's common source floated at 1.22 V at tt (1.04 V at ss_hot), where the sense device with the high gate still conducted from the loads, and q3's edges, which land near the mux output's falling crossing, kicked it through the pair's gate-drain overlap. The rising edges of out alternated by 2.17 ps at tt, 5.07 ps at ss_hot, 0.98 ps at ss_cold and 1.58 ps at ff_cold (divide at 2.0 GHz, 200 mVpp). The first attempt, LVT pfets on the low select that hold each deselected common source up, left 0.306 ps at tt, because the overlap kick remained. The second added half-width neutralisers with source and drain on the opposite output, 0.024 ps at tt but 0.379 ps at ss_hot, because with its gate at vdd and its output low a neutraliser's channel inverts and its load no longer stands for the sense device's. The third, kept, mirrors input b onto the opposite outputs with full-size devices whose sources sit on vdd: 0.019, 0.164, 0.233 and 0.087 ps at tt, ss_hot, ss_cold and ff_cold. At ss_cold the hold pfet is weak and the common source sits 0.37 V under vdd, where the mirror's sources no longer match it, so that corner keeps the least margin.
+
+The hold pfets slowed the change-over
+   The hold pfets load selp and seln, so the change-over from q2's fall to the select's crossing grew by 14 ps at tt and 19 ps at ss_hot (314.8 ps against the 0.5 ns window), and the shortest pulse of out at a mode change fell by about 0.016 of 2/fin (0.852 at tt).
+
+A loose step cap read a false alternation
+   At a cap of 0.05 of an input period the divide bench read 2.65 ps of alternation at ff_cold, and at 0.1 it read 9.4 ps at 0.5 GHz, where 0.02 gave 0.087 and 0.123 ps. So the divide-by-4 mode keeps 0.02. With div8 high the rows read only the count and the supply current, which held within 0.02% at 0.05, and only the datasheet's alternation run (make alternation-div8) uses 0.02 there.
+
+The first counted edge found twice
+   At a cap of 0.1 of an input period with div8 high, meas placed the first edge a little before the settle time, inside the step that spans it, and the first search from it found the same edge again, so the bench counted no correct cycle. Each search now starts half an input period after the first edge.

@@ -374,13 +374,15 @@ def main(sweeps, signoff, out, run):
     print("plotting the supply-induced jitter")
     cases = []
     for corner, parameters, figures in bench_runs(signoff, "supply_jitter"):
+        tone, reference = (f"tone_{parameters['ftone'] / 1e6:g}mhz_ps", f"ref_tone_{parameters['ftone'] / 1e6:g}mhz_ps")
+
         # Draw a run that the bench refused as an empty, labelled slot
-        if not figures.get("tone_ps") and not figures.get("ref_tone_ps") and not figures.get("ratio"):
+        if not figures.get(tone) and not figures.get(reference) and not figures.get("ratio"):
             print(f"supply_jitter at {corner}, {parameters['ftone'] / 1e6:g} MHz gave no figure")
             cases.append((CORNERS.index(corner), parameters["ftone"], corner, 0.0, 0.0, "\nno figure"))
             continue
         cases.append((CORNERS.index(corner), parameters["ftone"], corner,
-                      one(figures, "tone_ps", corner), one(figures, "ref_tone_ps", corner), ""))
+                      one(figures, tone, corner), one(figures, reference, corner), ""))
     cases.sort()
     figure, axes = plot.subplots(figsize=(8, 3.5))
     positions = range(len(cases))
