@@ -57,6 +57,8 @@ end
 
 * Time every crossing of out
 * A correct output crosses at most once an input period, so more crossings than that mean chatter.
+* meas interpolates a crossing inside the step that spans it, which may start before from=, so each
+* search starts one step cap after the last edge to pass it.
 let most = floor((tstop - tsettle)*fin) + 2
 let edges = vector(most)*0
 let found = 0
@@ -74,7 +76,7 @@ while valid
   end
   let edges[found] = edge
   let found = found + 1
-  let tfrom = edge + 1p
+  let tfrom = edge + tmax
 end
 if chatter
   echo "mode_change: out crosses more than once an input period"
@@ -140,7 +142,7 @@ while valid and j lt changes
     end
     let rises[count] = rise
     let count = count + 1
-    let tfrom = rise + 1p
+    let tfrom = rise + tmax
   end
 
   * Walk back from the last period while each keeps the new ratio

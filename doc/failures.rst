@@ -388,3 +388,15 @@ A loose step cap read a false alternation
 
 The first counted edge found twice
    At a cap of 0.1 of an input period with div8 high, meas placed the first edge a little before the settle time, inside the step that spans it, and the first search from it found the same edge again, so the bench counted no correct cycle. Each search now starts half an input period after the first edge.
+
+Three tones together did not superpose
+   Applied at once, the three 20 mVpp tones changed each tone's figure. At ff_cold the prescaler's TIE at 1, 10 and 50 MHz fell from 0.381, 0.369 and 0.675 ps (one tone a run) to 0.258, 0.297 and 0.604 ps, and the worst ratio from 0.243 to 0.212. At ss_cold the reference's fell from 19.0 to 17.6 ps, and a single 10 MHz tone at 60 mVpp read 51.6 ps where a linear reference would read 57.1 ps. At tt and ss_hot every figure stayed within 3 to 4%, and the run cost 0.63 of the three single-tone runs, but a row that read easier at ff_cold would be an eased gate. The row keeps one tone a run. The bench still applies the three together when ftone is 0, for development runs.
+
+A .if in the deck lost the PDK's parameters
+   The first deck with the divide-by-8 reference chose its third flip-flop with .if, and ngspice then found the PDK's parameters undefined (crdlm1 among them) and stopped. The third flip-flop is now switched in and out with a 1 Ohm and a 1 TOhm resistor set by ratio.
+
+A first crossing just before the settle refused a good run
+   With div8 high at ss_hot and a 10 MHz tone, an output edge at 200.006 ns made the first delay read -5.9 ps, and the bench refused the run, although its 27 edges lay 16.000 ns apart within 1.3 ps. A first crossing within a tenth of an input period before the settle is now taken as one at the start and skipped, and the rerun gave a ratio of 0.0978. No stand-in reproduces the case, because ngspice skipped the crossing there, so it has no unit test.
+
+The same edge found twice under the coarser step
+   The first clean-clone run of .ci/run with the mode_change step cap at a twentieth of an input period gave no settle figure at ss_hot: changes 4 and 12, into divide-by-8, read as never settled. meas interpolates a crossing inside the step that spans it, and that step may start before the search's from=, so a search that started 1 ps after the last rising edge found the same edge again and the collection of edges stopped after one. Each search of the bench now starts one step cap after the last edge. No stand-in reproduces the case, because the stand-in runs at a hundredth of an input period.
