@@ -212,3 +212,43 @@ The quiet rail for the converter was reviewed before it was built, by the same m
      - moderate
      - The driver sits on vddq (on vdd the ratio read 0.244 at tt and 10 MHz, against 0.125 on vddq in a development run), with 16 pF on vddq, so out swings from vss to vddq and the datasheet gives its level. The converter's tail is twice the replica's length, because the input's common mode rides on vdd and moved the current of a short tail (design failure log).
      - supply_jitter at its twelve cases: 0.023 to 0.243 against the row's 0.33, with cml_tone_ps at 0.19 to 1.25 ps and vddq's tone at 0.07 to 1.92 mVpp. The aim of 0.15 is missed at tt at 10 and 50 MHz (0.203 and 0.217), at ss_hot at 10 MHz (0.185) and at ff_cold at 50 MHz (0.243), and the pending list says so.
+
+Review of the run-time and drawing amendment
+--------------------------------------------
+
+The plan to cut CI's run time and to remove div2c's pattern from the divide-by-4 output was reviewed before it was built, by the same method, against the amended architecture and the landed cells, with no simulation. Results below are from the sign-off run of ``signoff/isspra.toml`` described in the README (.ci/run on a clean clone of 6a3496f, div2a extracted with its fingers merged and the other blocks as schematics), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering bench, row or run, and its result
+   * - 32
+     - A div2c stopped by an enable of div8 or sel alone: at 2.0 GHz and tt, a div8 pulse that ends in q3's first high phase lets the select's master take a 1, then stops div2c and forces q3 low while sel is still low, so the mux switches to a q3 resting low while q2 is high, a pulse of 0.25 to 0.5 of 2/fin against the row's 0.75. mode_change, with its changes 5 q3 periods apart, never covers it.
+     - serious
+     - div2c is not stopped, so it has no enable and the case cannot arise. The mux isolates its deselected pair instead: an LVT pfet on the low select holds that pair's common source up, and a twin of each input-b device with its drain on the opposite output and its source on vdd makes each q3 edge kick both outputs alike. The sequencing of a mode change is as before, and the 0.35 mA that a stop would save is not needed (3.61 mA at tt against 4.2).
+     - mode_change at every corner: shortest pulse 0.851 to 0.885 of 2/fin, change-over 216 to 315 ps, settle 1.99 to 2.07 periods. divide_alternation at every corner: 0.022 to 0.236 ps against 0.3.
+   * - 33
+     - The 200 CPU-minutes add up with no slack, and Magic's one device a finger would make every whole-circuit bench about 70% slower once the buffer and div2b are drawn.
+     - serious
+     - div2a is simulated from its extraction with parallel fingers merged into one instance with m and mult at the count, every capacitance kept (92 MOSFET instances become 21). Step caps were loosened where no figure moved (swing, mode_change, sensitivity, stage, divide with div8 high), and the model bench bisects the whole circuit near the model's figure first. Each change was measured before and after at tt (README, Run time).
+     - .ci/run on a clean clone: 67.8 CPU-minutes and 12 min 24 s on 8 cores (AMD EPYC). Per-bench CPU at tt in one sitting: 76.6 against 144.6 CPU-minutes over CI's runs, a ratio of 0.53. The stage bench gave the same figures from both netlists at tt and ss_hot, the model bench the same fmax, and LVS still matches.
+   * - 34
+     - Running the tones together fits every tone over one window of the lowest, so each run costs the 1 MHz run, and at ss_cold a combined run could lose every tone to the reference's drift.
+     - moderate
+     - The tones were tried together and not taken. At tt and ss_hot the figures held within 3 to 4% and the run cost 0.63 of three, but at ff_cold the prescaler's figures moved by 10 to 32% and at ss_cold the reference's by 7.5%, because the tones do not superpose there. The row keeps one tone a run, and its line of the budget stays at three runs a corner. The reference's drift stayed under the 1 ps refusal at every corner in the combined runs.
+     - supply_jitter at every corner and tone, ss_cold with a figure: 0.029 to 0.253 against 0.33, the reference's drift 0.53 ps at most. Combined runs at the four corners on 05a8a20 (development runs, design failure log).
+   * - 35
+     - Switching div2c's tail gates between vss and vbn draws 60 to 100 fC from vbn, drops it by 30 to 65 mV and starves every tail for 3 to 4 ns, so q3's first swing after a start falls short of a clear low.
+     - moderate
+     - Does not arise: div2c runs in both modes and no tail gate or tail current is switched, so vbn takes no step from a mode change.
+     - No run: nothing switches. The loop and swing rows cover vbn as before (91.8 to 96.4 degrees, 335.2 to 470.95 mV).
+   * - 36
+     - A signed alternation_ps fails a correct design, because a true zero reads a hair negative at some corners and signoff fails a figure that meets a lone maximum only by being negative.
+     - moderate
+     - The divide bench prints the magnitude of the difference between the mean odd and the mean even period, and only when every counted cycle is correct.
+     - divide at every corner at 2.0 GHz (0.022 to 0.236 ps). Unit tests: stand-ins with odd periods 2 ps longer and even periods 3 ps longer read 2.00 and 3.00 ps, an ideal divider reads zero, and a missing, extra or drifting edge or a stopped output prints no figure.

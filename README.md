@@ -1,6 +1,6 @@
 # Isspra
 
-Isspra is a clock prescaler for the PLL feedback path of a SKY130 microcontroller. It takes a differential 0.5 to 2.0 GHz VCO clock and returns a CMOS clock at a quarter of that rate, or an eighth while its div8 input is high, from a 1.62 to 1.98 V supply over -40 to 125 C. The clock path is resistive-load current-mode logic (CML): an input buffer, three master-slave divide-by-2 stages, a 2:1 mux that passes the second stage (div2b) or the third (div2c), and a converter that compares the mux's two outputs in a differential pair and squares the result into a CMOS clock. The converter runs from its own quiet rail, vddq, which a native nfet follower makes from vdd with its gate behind a 3 us low-pass filter, so a tone on vdd moves the converter's delay little, and its pair rejects the common mode that the CML stages hand it from vdd. A select block retimes div8 on div2c's output, so the mux changes over only while both of its inputs are low and out never carries a runt. A replica-bias loop sets the tail current of every CML stage so that each latch swings by the drop of a 50 uA reference current across a matched res_high_po resistor, which keeps the latch swing steady over process, supply and temperature. The first divide-by-2 stage (div2a), which sets the speed, is drawn in Magic and simulated from its extracted netlist.
+Isspra is a clock prescaler for the PLL feedback path of a SKY130 microcontroller. It takes a differential 0.5 to 2.0 GHz VCO clock and returns a CMOS clock at a quarter of that rate, or an eighth while its div8 input is high, from a 1.62 to 1.98 V supply over -40 to 125 C. The clock path is resistive-load current-mode logic (CML): an input buffer, three master-slave divide-by-2 stages, a 2:1 mux that passes the second stage (div2b) or the third (div2c), and a converter that compares the mux's two outputs in a differential pair and squares the result into a CMOS clock. The converter runs from its own quiet rail, vddq, which a native nfet follower makes from vdd with its gate behind a 3 us low-pass filter, so a tone on vdd moves the converter's delay little, and its pair rejects the common mode that the CML stages hand it from vdd. A select block retimes div8 on div2c's output, so the mux changes over only while both of its inputs are low and out never carries a runt. A replica-bias loop sets the tail current of every CML stage so that each latch swings by the drop of a 50 uA reference current across a matched res_high_po resistor, which keeps the latch swing steady over process, supply and temperature. The first divide-by-2 stage (div2a), which sets the speed, is drawn in Magic and simulated from its extracted netlist, with the parallel fingers of each device merged into one instance.
 
 ```
                                                                                ┌───────┐
@@ -21,7 +21,7 @@ Isspra is a clock prescaler for the PLL feedback path of a SKY130 microcontrolle
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 71fdc49 on 2026-12-21 (both configurations of `make test`, both SIGNOFF PASS). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only) and the other blocks, the rail among them, as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 6a3496f on 2026-12-21 (both configurations of `make test`, both SIGNOFF PASS). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only, its parallel fingers merged by layout/merge_fingers.py) and the other blocks, the rail among them, as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,19 +29,20 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | Correct division from 0.5 to 2.0 GHz, at 200 mVpp and 1 Vpp | 100 | 100 | | every corner | 100 | 100 | met |
 | Divides by 8 at typical with div8 high, 100 output cycles | 100 | 100 | | tt, 2.0 GHz, 200 mVpp | 100 | 100 | met |
 | Correct division by 8 from 0.5 to 2.0 GHz, at 200 mVpp | 100 | 100 | | every corner | 100 | 100 | met |
-| Input sensitivity at 2.0 GHz, with mismatch | at most 200 | 12 | mVpp | tt, sample 2 | 6 | 12 | met |
-| Latch swing, single-ended I R, every latch | 300 to 500 | 470.4 | mV | ss_hot | 335.3 | 470.4 | met |
-| Duty cycle at 1.6 GHz into 50 fF, with mismatch | 45 to 55 | 52.4 | % | ff_cold, sample 1 | 49.2 | 52.4 | met |
+| Input sensitivity at 2.0 GHz, with mismatch | at most 200 | 14 | mVpp | ss_cold, sample 1 | 4 | 14 | met |
+| Latch swing, single-ended I R, every latch | 300 to 500 | 470.95 | mV | ss_hot | 335.16 | 470.95 | met |
+| Duty cycle at 1.6 GHz into 50 fF, with mismatch | 45 to 55 | 51.9 | % | ff_cold, sample 5 | 48.7 | 51.9 | met |
 | Supply current at 2.0 GHz into 50 fF | at most 4.2 | 3.61 | mA | tt | 3.61 | 3.61 | met |
 | Replica-bias loop phase margin | at least 55 | 91.8 | deg | ss_hot | 91.8 | 96.4 | met |
 | Start-up from a supply ramp, the later of the swing and vddq | at most 2000 | 223 | ns | ss_cold | 119 | 223 | met |
-| Highest divide frequency at 200 mVpp, model against transistors | at most 10 | 1.80 | % | ss_hot | 0.08 | 1.80 | met |
-| Supply-induced jitter over the CMOS reference, 1, 10 and 50 MHz tones (project row) | at most 0.33 | 0.243 | | ff_cold, 50 MHz tone | 0.023 | 0.243 | met |
+| Highest divide frequency at 200 mVpp, model against transistors | at most 10 | 1.60 | % | ss_hot | 0.13 | 1.60 | met |
+| Supply-induced jitter over the CMOS reference, 1, 10 and 50 MHz tones (project row) | at most 0.33 | 0.253 | | tt, 50 MHz tone | 0.029 | 0.253 | met |
 | vddq's tone under a 20 mVpp supply tone, 1, 10 and 50 MHz (project row) | at most 3 | 1.91 | mVpp | ff_cold, 1 MHz tone | 0.28 | 1.91 | met |
 | Supply current of the model at 2.0 GHz, the larger mode, every corner (project row) | at most 4.2 | 3.69 | mA | ff_cold | 3.42 | 3.69 | met |
-| Shortest pulse of out over 2/fin while div8 changes, 2.0 GHz (project row) | at least 0.75 | 0.859 | | ff_cold | 0.859 | 0.888 | met |
-| Divide-by-8 periods from a change of div8 to the new ratio, 2.0 GHz (project row) | at most 3 | 2.12 | | ss_cold | 1.98 | 2.12 | met |
-| Duty cycle with div8 high at 1.6 GHz, with mismatch (project row) | 45 to 55 | 51.2 | % | ff_cold, sample 1 | 49.9 | 51.2 | met |
+| Alternation of out's periods dividing by 4, 2.0 GHz, 200 mVpp (project row) | at most 0.3 | 0.236 | ps | ss_cold | 0.022 | 0.236 | met |
+| Shortest pulse of out over 2/fin while div8 changes, 2.0 GHz (project row) | at least 0.75 | 0.851 | | ss_hot | 0.851 | 0.885 | met |
+| Divide-by-8 periods from a change of div8 to the new ratio, 2.0 GHz (project row) | at most 3 | 2.07 | | ff_cold | 1.99 | 2.07 | met |
+| Duty cycle with div8 high at 1.6 GHz, with mismatch (project row) | 45 to 55 | 50.9 | % | ff_cold, sample 2 | 49.8 | 50.9 | met |
 | Supply current with div8 high at 2.0 GHz (project row) | at most 4.2 | 3.56 | mA | tt | 3.56 | 3.56 | met |
 | Self-test bench on the model, cases gone wrong | 0 | 0 | | Icarus | 0 | 0 | met |
 | Self-test outputs unknown after reset | 0 | 0 | | Icarus | 0 | 0 | met |
@@ -52,13 +53,13 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | Routing, antenna and DRC violations of the routed counter | 0 | 0 | | | 0 | 0 | met |
 | div2a alone between the buffer and div2b, 100 output cycles (analog configuration) | 100 | 100 | | every corner, 0.5 and 2.0 GHz, 200 mVpp and 1 Vpp | 100 | 100 | met |
 | Correct division at 2.6 GHz (stretch) | 100 | 100 | | tt | 100 | 100 | met |
-| Additive phase noise at 1 MHz, an estimate from .noise (stretch) | at most -135 | -133.2 | dBc/Hz | tt | -133.2 | -133.2 | missed |
+| Additive phase noise at 1 MHz, an estimate from .noise (stretch) | at most -135 | -133.1 | dBc/Hz | tt | -133.1 | -133.1 | missed |
 
 The drawn div2a passes DRC in KLayout and Magic and matches its schematic in LVS. It covers 1608 um2 (38.1 by 42.3 um), and each of its four latch outputs carries 20.6 to 21.9 fF of wiring in its Magic extraction.
 
-The planted faults are caught as follows. The replica amplifier's inputs exchanged fails the swing row. The replica load drawn at half its length fails the swing row, and it also fails the model's supply-current row, whose model_current bench reads 6.71 mA under it at ff_cold (4.12 to 6.71 mA over the corners), which shows that the fault moves a figure of the model. The rail's gate filter bypassed, with the follower's gate on vdd, lets 7.6 to 17.9 mVpp of the tone onto vddq and fails the rail row in all twelve cases. The select flip-flop's clock pair exchanged, which changes sel where q2 and q3 differ, leaves runts of 0.162 to 0.309 of 2/fin at the four corners and fails the mode-change pulse row. A cross-coupled drain wired to the wrong output fails LVS. The counter window one reference period short fails the self-test bench (11 cases go wrong).
+The planted faults are caught as follows. The replica amplifier's inputs exchanged fails the swing row. The replica load drawn at half its length fails the swing row, and it also fails the model's supply-current row, whose model_current bench reads 6.72 mA under it at ff_cold (4.11 to 6.72 mA over the corners), which shows that the fault moves a figure of the model. The rail's gate filter bypassed, with the follower's gate on vdd, lets 7.6 to 17.9 mVpp of the tone onto vddq and fails the rail row in all twelve cases. The select flip-flop's clock pair exchanged, which changes sel where q2 and q3 differ, leaves runts of 0.190 to 0.360 of 2/fin at the four corners and fails the mode-change pulse row. A cross-coupled drain wired to the wrong output fails LVS. The counter window one reference period short fails the self-test bench (11 cases go wrong).
 
-Stretch rows gate nothing. The pending list (signoff/pending) holds the blocks still simulated as schematics, the divide-by-8 mode's supply-induced jitter, which is not measured yet, the aims of the architecture that are still missed (among them the supply-induced jitter's 0.15), CI's run time and the stretch phase-noise row.
+Stretch rows gate nothing. The pending list (signoff/pending) holds the blocks still simulated as schematics, the divide-by-8 mode's supply-induced jitter, which a make target outside CI measures, the aims of the architecture that are still missed (among them the supply-induced jitter's 0.15) and the stretch phase-noise row.
 
 ### Divide-by-8 mode
 
@@ -66,23 +67,25 @@ div2c is a second instance of div2b, clocked by q2, and it runs in both modes. T
 
 | Corner | Shortest pulse over 2/fin | Settle (periods of 8/fin) | q2 to select (ps) | Model's current, divide-by-4 and divide-by-8 (mA) |
 |---|---|---|---|---|
-| tt | 0.868 | 1.98 | 245 | 3.60 and 3.55 |
-| ss_hot | 0.867 | 2.03 | 296 | 3.46 and 3.40 |
-| ss_cold | 0.888 | 2.12 | 255 | 3.42 and 3.37 |
-| ff_cold | 0.859 | 2.07 | 204 | 3.69 and 3.63 |
+| tt | 0.854 | 1.99 | 259 | 3.60 and 3.55 |
+| ss_hot | 0.851 | 2.04 | 315 | 3.46 and 3.40 |
+| ss_cold | 0.885 | 2.00 | 267 | 3.42 and 3.37 |
+| ff_cold | 0.852 | 2.07 | 216 | 3.69 and 3.63 |
 
-The change-over from q2's falling crossing to the select's crossing stays at 296 ps or less, inside the 0.5 ns that the mode change allows at ss_hot. Two make targets outside CI cover the rest, and doc/datasheet.rst records their results: `make metastability` brings the select's first latch to balance at ss_hot, and `make startup-div8` starts the prescaler with div8 high at every corner.
+The change-over from q2's falling crossing to the select's crossing stays at 315 ps or less, inside the 0.5 ns that the mode change allows at ss_hot. Two make targets outside CI cover the rest, and doc/datasheet.rst records their results: `make metastability` brings the select's first latch to balance at ss_hot, and `make startup-div8` starts the prescaler with div8 high at every corner. Neither was run again after the mux changed.
+
+While div8 is low, div2c keeps toggling, and its q3 would reach out through the mux's deselected input pair. Successive output periods then alternated by 2.2 ps at tt and 5.1 ps at ss_hot at 2.0 GHz, which a PLL's phase detector sees as a spur at half its reference frequency. The mux now isolates the deselected pair. An LVT pfet on the low select holds that pair's common source up near vdd, so the device with the high gate no longer conducts from the loads, and each device of input b has a twin of the same size on the same q3 line, with its drain on the opposite output and its source on vdd, so each q3 edge kicks both outputs alike. The other way out, stopping div2c while div8 is low, would save its 0.35 mA, but it needs an enable held by div8 and three states of the select, a rest current that holds q3 at a clear low and a full first q3 period after each start. Each of those is a new hazard in a change-over that the pulse row and the 0.5 ns window already hold closely, and the supply current does not need the saving. The hold pfets load the select's outputs, which made the change-over 14 to 19 ps slower and the shortest pulse about 0.016 of 2/fin shorter. The divide bench prints alternation_ps, the magnitude of the difference between the mean odd and the mean even output period over its 100 cycles, and a project row holds it to 0.3 ps at every corner at 2.0 GHz: it reads 0.022 ps at tt, 0.141 ps at ss_hot, 0.236 ps at ss_cold and 0.167 ps at ff_cold. With div8 high the periods agree within 0.008 ps (`make alternation-div8`). Three attempts led to this mux, and doc/failures.rst describes them.
 
 ### Model, self-test and flow
 
-The real-number model (model/isspra_model.sv) fits its curve at each corner from block runs of the buffer and div2a and then bisects its highest frequency at 200 mVpp in Icarus. The model bench compares that with a bisection of the whole circuit in the same run. The model_current bench fits the model's supply current in each mode from runs of the whole circuit at 0.5 and 2.0 GHz.
+The real-number model (model/isspra_model.sv) fits its curve at each corner from block runs of the buffer and div2a and then bisects its highest frequency at 200 mVpp in Icarus. The model bench compares that with a bisection of the whole circuit in the same run, which starts between 8% under and 6% over the model's figure and widens to 2 to 8 GHz only when that bracket does not hold the limit. The model_current bench fits the model's supply current in each mode from runs of the whole circuit at 0.5 and 2.0 GHz.
 
 | Corner | Whole circuit (GHz) | Model (GHz) | Error (%) | Model sensitivity at 2.0 GHz (mVpp) | Transistors, four mismatch samples (mVpp) |
 |---|---|---|---|---|---|
-| tt | 5.00 | 5.00 | 0.09 | 8.7 | 6 to 12 |
-| ss_hot | 3.88 | 3.81 | 1.80 | 6.7 | 6 to 12 |
-| ss_cold | 5.09 | 5.01 | 1.62 | 4.2 | 6 to 8 |
-| ff_cold | 6.13 | 6.13 | 0.08 | 10.0 | 8 to 12 |
+| tt | 4.99 | 5.00 | 0.13 | 8.7 | 4 to 12 |
+| ss_hot | 3.87 | 3.81 | 1.60 | 6.8 | 4 to 8 |
+| ss_cold | 5.08 | 5.04 | 0.74 | 4.2 | 6 to 14 |
+| ff_cold | 6.13 | 6.13 | 0.13 | 10.0 | 4 to 12 |
 
 The self-test counter (rtl/isspra_selftest.sv) passed its self-checking bench on the model in Icarus (14 cases, among them 0.5, 0.75 and 1.0 GHz in each mode, a stopped prescaler, a divide-by-2 output, a free-running divider that would wrap a 12-bit counter, a reset in the middle of a window, and a change of div8 in the middle of a window, which must fail) and its reset test. flow/run.sh took it through OpenROAD-flow-scripts on sky130hd with a 4 ns clock on clk_div, at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, and it was routed with no violation. The datasheet tells you how to use the counter.
 
@@ -92,20 +95,22 @@ A team picks this prescaler over a CMOS divider for its low supply-induced jitte
 
 | Corner | Tone | Prescaler (ps) | Reference (ps) | Ratio | CML path (ps) | vbn (mVpp) | vddq (mVpp) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 MHz | 0.63 | 5.29 | 0.118 | 0.28 | 0.26 | 1.82 |
-| tt | 10 MHz | 1.07 | 5.26 | 0.203 | 0.55 | 0.50 | 0.69 |
-| tt | 50 MHz | 1.14 | 5.26 | 0.217 | 0.79 | 0.75 | 0.07 |
-| ss_hot | 1 MHz | 1.23 | 9.68 | 0.127 | 0.88 | 0.60 | 1.75 |
-| ss_hot | 10 MHz | 1.79 | 9.67 | 0.185 | 1.07 | 0.47 | 0.75 |
-| ss_hot | 50 MHz | 1.40 | 9.65 | 0.145 | 1.25 | 0.82 | 0.30 |
-| ss_cold | 1 MHz | 0.87 | 19.01 | 0.046 | 0.69 | 0.37 | 1.50 |
-| ss_cold | 10 MHz | 0.43 | 19.04 | 0.023 | 0.90 | 0.41 | 0.51 |
-| ss_cold | 50 MHz | 0.48 | 18.97 | 0.025 | 1.13 | 0.80 | 0.14 |
-| ff_cold | 1 MHz | 0.38 | 2.73 | 0.140 | 0.19 | 0.19 | 1.92 |
-| ff_cold | 10 MHz | 0.37 | 2.69 | 0.137 | 0.39 | 0.40 | 1.04 |
-| ff_cold | 50 MHz | 0.67 | 2.78 | 0.243 | 0.61 | 0.68 | 0.72 |
+| tt | 1 MHz | 0.66 | 5.24 | 0.125 | 0.28 | 0.26 | 1.81 |
+| tt | 10 MHz | 1.15 | 5.21 | 0.220 | 0.57 | 0.50 | 0.70 |
+| tt | 50 MHz | 1.27 | 5.01 | 0.253 | 0.80 | 0.75 | 0.07 |
+| ss_hot | 1 MHz | 1.00 | 9.68 | 0.103 | 0.86 | 0.60 | 1.75 |
+| ss_hot | 10 MHz | 1.58 | 9.67 | 0.163 | 1.07 | 0.47 | 0.75 |
+| ss_hot | 50 MHz | 1.27 | 9.65 | 0.132 | 1.24 | 0.82 | 0.30 |
+| ss_cold | 1 MHz | 1.10 | 19.01 | 0.058 | 0.70 | 0.37 | 1.50 |
+| ss_cold | 10 MHz | 0.56 | 19.04 | 0.029 | 0.89 | 0.41 | 0.51 |
+| ss_cold | 50 MHz | 0.56 | 18.97 | 0.030 | 1.12 | 0.80 | 0.14 |
+| ff_cold | 1 MHz | 0.33 | 2.90 | 0.115 | 0.16 | 0.19 | 1.92 |
+| ff_cold | 10 MHz | 0.28 | 2.86 | 0.097 | 0.37 | 0.40 | 1.04 |
+| ff_cold | 50 MHz | 0.50 | 2.99 | 0.167 | 0.60 | 0.68 | 0.72 |
 
-The prescaler moves 0.023 to 0.243 times as much as the CMOS divider, against the 0.33 of the row, so the row is met at every corner and tone. The design aims at 0.15, which tt at 10 and 50 MHz (0.203 and 0.217), ss_hot at 10 MHz (0.185) and ff_cold at 50 MHz (0.243) miss, and the pending list says so. The CML path's share, read at the mux output where the converter takes it, is 0.19 to 1.25 ps and grows with the tone's frequency, because vbn's tone does. At ss_cold and ss_hot at 50 MHz it is larger than out's own tone, so there the converter's response to what remains of the supply on its input (its common mode and vddq) partly offsets it. That is a property of the corner and tone, not a margin. vddq carries 0.07 to 1.92 mVpp of the 20 mVpp tone, and the reference's own drift over the window stays at 0.28 ps or less.
+The prescaler moves 0.029 to 0.253 times as much as the CMOS divider, against the 0.33 of the row, so the row is met at every corner and tone. The design aims at 0.15, which tt at 10 and 50 MHz (0.220 and 0.253), ss_hot at 10 MHz (0.163) and ff_cold at 50 MHz (0.167) miss, and the pending list says so. The CML path's share, read at the mux output where the converter takes it, is 0.16 to 1.24 ps and grows with the tone's frequency, because vbn's tone does. At ss_cold and ff_cold at 10 and 50 MHz it is larger than out's own tone, so there the converter's response to what remains of the supply on its input (its common mode and vddq) partly offsets it. That is a property of the corner and tone, not a margin. vddq carries 0.07 to 1.92 mVpp of the 20 mVpp tone, and the reference's own drift over the window stays at 0.53 ps or less. Against the sign-off run of 71fdc49, before the mux isolated its deselected pair and div2a's fingers were merged, the ratio moved by -0.076 to +0.036. The reference's own tone, whose circuit did not change, moved by up to 7.5% between the two runs, so part of each move is the fit's sensitivity to the simulator's time steps, and the two runs do not separate the mux's share from it.
+
+Each run applies one tone. The three tones applied together in one run cost 0.63 of the three runs, but at ff_cold the prescaler's figures moved by 10 to 32% and at ss_cold the reference's by 7.5%, because neither is linear enough for the tones to superpose, so the row keeps a run for each tone (doc/failures.rst). The bench still applies the three together when ftone is 0.
 
 Before the rail, the converter ran on vdd and its delay moved with it, and the ratio was 0.313 to 0.485 (sign-off run of 29c2bbb, with 1 and 10 MHz tones only). The rail, the converter on it and the attempts on the way are in doc/failures.rst.
 
@@ -130,7 +135,7 @@ Run the divide bench at typical (2.0 GHz, 200 mVpp, div8 low), which prints the 
 
     make sim
 
-Draw div2a, run the unit tests, sign off both configurations over every corner and mismatch sample, and print the pending list:
+Draw and extract div2a, run the unit tests, sign off both configurations over every corner and mismatch sample, and print the pending list:
 
     make test
 
@@ -141,11 +146,14 @@ Draw div2a, run the unit tests, sign off both configurations over every corner a
 | `make selftest` | the self-test counter's bench and reset test on the model, in Icarus |
 | `make flow` | the counter through OpenROAD-flow-scripts on sky130hd into build/flow, with its figures |
 | `make layout` | draws div2a into build/layout/isspra_div2a.gds |
+| `make extraction` | extracts it with signoff and merges its parallel fingers into build/extracted/isspra_div2a.merged.spice, the netlist that every bench simulates |
 | `make layout-png` | renews the layout picture from it |
 | `make crossings` | each block's shortest bench at the crossings recorded in doc/crossings.rst |
 | `make metastability` | the select's first latch brought to balance against q3 at ss_hot, with the time it takes to resolve and out's shortest pulse |
 | `make startup-div8` | the start-up bench with div8 high at every corner |
 | `make d2s-delay` | the converter's delay from the mux output's crossing to out, at every corner in both modes |
+| `make alternation-div8` | the alternation of out's periods with div8 high at every corner, at the divide bench's finer step |
+| `make supply-jitter-divide8` | the supply_jitter bench with div8 high against a divide-by-8 of the same flip-flops, at every corner and tone |
 | `make datasheet-runs` | the datasheet's sweeps (sensitivity from 0.3 to 6 GHz at tt and ss_hot, supply current against frequency, the model at tt and ss_hot, the model's current and one mode change at tt) |
 | `make datasheet` | the datasheet's plots and table of figures, from those sweeps and the last sign-off run in build/signoff (name that run with RUN="...") |
 
@@ -160,7 +168,7 @@ Draw div2a, run the unit tests, sign off both configurations over every corner a
 | model/ | the real-number SystemVerilog model and the bench that bisects its highest frequency |
 | rtl/ | the self-test counter |
 | flow/ | the script, configuration and constraints that take the counter through OpenROAD-flow-scripts, and the reader of its reports |
-| layout/ | the Magic script that draws div2a from the PDK's device generators, and the script that draws its picture |
+| layout/ | the Magic script that draws div2a from the PDK's device generators, the script that draws its picture, and the filter that merges the parallel fingers of its extraction |
 | tests/ | unit tests of every measurement the project writes (stand-ins and report excerpts in tests/cases), and the planted faults in tests/faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings and of the converter-delay bench, run outside CI |
@@ -168,25 +176,41 @@ Draw div2a, run the unit tests, sign off both configurations over every corner a
 
 ## Run time
 
-The CPU time of a run is that of one run at tt with `signoff sim -j 1`, twelve such runs at once on the 8 cores after the sign-off run, and the devices are the MOSFET and whole instance counts of the run's flattened netlist (the extracted div2a has 92 MOSFET instances, 16 of them shorted dummies). The last column adds up the wall times of a bench's runs in the sign-off run above, in which both configurations shared the 8 cores, so up to 16 runs ran at once and a run took 1.2 to 2 times its CPU time (the analog configuration's runs, niced, longer still).
+CI's budget is 200 CPU-minutes for the whole of `.ci/run` on a clean clone, user and system time with children, because a CI machine may have only 2 cores and a run over 120 minutes fails. Machines differ by about 2x, so the cut is also held as a ratio on one machine. Each bench was run at tt on 9ecb726 (before the cut) and on 0664aee (after it) in one sitting on 2026-12-21: every run that CI makes at tt, one `signoff sim -j 1` each, four at a time for each commit, eight at once on this 8-core AMD EPYC. A bench's CPU a run is the mean over its runs at tt, and its total in CI multiplies that by its runs in CI, fault reruns included.
 
-| Bench | Runs | CPU a run at tt | MOSFETs | All instances | All its runs in CI |
-|---|---|---|---|---|---|
-| divide | 34 | 109 s at 2.0 GHz, 197 s dividing by 8 | 187 | 547 | 89.8 min |
-| sensitivity | 16 | 95 s, no mismatch | 185 | 544 | 28.5 min |
-| duty | 32 | 72 s, no mismatch | 187 | 547 | 39.8 min |
-| startup | 4 | 310 s | 187 | 549 | 22.7 min |
-| swing | 4 | 221 s | 185 | 547 | 17.8 min |
-| loop | 4 | 5 s | 185 | 546 | 0.2 min |
-| noise | 1 | 105 s | 418 | 1131 | 1.7 min |
-| supply_jitter | 8 | 272 s at 10 MHz, about twice that at 1 MHz | 247 | 619 | 60.5 min |
-| mode_change | 4 | 298 s | 187 | 547 | 22.6 min |
-| model | 4 | 605 s | 130, 136 and 186 in its three decks | 353, 341 and 545 | 43.4 min |
-| model_current | 4 | 61 s | 188 | 549 | 4.2 min |
-| selftest | 1 | 5 s | | | 0.1 min |
-| flow | 1 | 346 s of wall time, OpenROAD on two cores | | | 5.8 min |
-| stage (div2a alone, analog configuration) | 16 | 69 s | 129 | 351 | 223.3 min |
+| Bench | Runs in CI | CPU a run at tt, 9ecb726 (s) | CPU a run at tt, 0664aee (s) | Total, 9ecb726 (CPU-min) | Total, 0664aee (CPU-min) | Ratio |
+|---|---|---|---|---|---|---|
+| divide, dividing by 4 | 26 | 42.0 | 29.0 | 18.2 | 12.6 | 0.69 |
+| divide, dividing by 8 | 8 | 79.1 | 30.6 | 10.6 | 4.1 | 0.39 |
+| duty, dividing by 4 | 24 | 23.1 | 15.7 | 9.2 | 6.3 | 0.68 |
+| duty, dividing by 8 | 8 | 30.2 | 18.7 | 4.0 | 2.5 | 0.62 |
+| sensitivity | 16 | 34.3 | 12.7 | 9.1 | 3.4 | 0.37 |
+| startup | 4 | 111.2 | 72.6 | 7.4 | 4.8 | 0.65 |
+| swing (with the two bias faults) | 12 | 86.9 | 18.1 | 17.4 | 3.6 | 0.21 |
+| loop | 4 | 2.6 | 2.3 | 0.2 | 0.1 | 0.90 |
+| noise | 1 | 33.5 | 17.1 | 0.6 | 0.3 | 0.50 |
+| rail (with its fault) | 24 | 10.0 | 10.0 | 4.0 | 4.0 | 1.00 |
+| supply_jitter | 12 | 110.4 | 102.2 | 22.1 | 20.4 | 0.93 |
+| mode_change (with the select fault) | 8 | 116.3 | 19.6 | 15.5 | 2.6 | 0.17 |
+| model | 4 | 242.8 | 121.1 | 16.2 | 8.1 | 0.50 |
+| model_current (with the replica fault) | 8 | 27.0 | 18.9 | 3.6 | 2.5 | 0.70 |
+| stage (div2a alone, analog configuration) | 16 | 24.4 | 4.7 | 6.5 | 1.3 | 0.19 |
+| All of the above | 209 | | | 144.6 | 76.6 | 0.53 |
 
-The whole of `.ci/run` on a clean clone of commit 71fdc49, package installs included, took 27 min 42 s of wall time on 8 cores (AMD EPYC) and 166 CPU-minutes (164.2 user and 1.6 system) on 2026-12-21, inside the 200 CPU-minutes of the architecture's budget and the 30-minute aim on this machine. The two runs before it, of 716623a and 054d914, which ended SIGNOFF FAIL on the swing and start-up rows (design failure log) but ran every bench, took 31 min 59 s and 192 CPU-minutes and 31 min 46 s and 191 CPU-minutes, so runs of nearly the same benches on this machine differ by about 15%. The same .ci/run has taken about twice as long on one 8-core machine as on another (architecture, Run time), so 2 cores would need about 80 to 170 minutes. The rail's row adds twelve runs of the rail bench of about 12 s each, the supply_jitter row four 50 MHz runs of about 130 s each (development runs at tt), and the rail fault twelve rail runs. The per-bench table above was measured before the quiet rail, in the sitting described below, and was not measured again.
+The runs in CI count the fault reruns: eight swing runs for the two bias faults, four mode_change runs for the select fault, four model_current runs for the replica fault and twelve rail runs for the rail fault. The self-test bench, the flow and the unit tests are not in the table. They did not change, apart from new unit tests, and CI's whole time below includes them.
 
-Before the divide-by-8 path the tails of the buffer, div2b and the replica were merged into one unit finger with m copies each (54 fewer MOSFETs), the sensitivity bisection started on a narrow bracket, and the divide and sensitivity benches took a coarser step. In single runs before and after them, on a development machine that other jobs shared, they cut a divide run by 36 to 72%, a sensitivity run by 75 to 83% and a stage run by 42%, with every figure unchanged without mismatch (design failure log). The divide-by-8 path then added 44 MOSFETs to every whole-circuit bench, 16 divide and duty runs and the mode_change bench, so CI stays over its aim, and the pending list says so.
+The whole of `.ci/run` on a clean clone of commit 6a3496f, package installs included, took 12 min 24 s of wall time on 8 cores (AMD EPYC) and 67.8 CPU-minutes (66.5 user and 1.3 system) on 2026-12-21, against 27 min 42 s and 166 CPU-minutes for the clean-clone run of 71fdc49 on the same machine type. That is 34% of the 200 CPU-minute budget. On 2 cores it would take about 34 minutes at this machine's speed, or about 68 minutes on a machine half as fast, inside CI's 120. It is 0.41 of the run before, but the two runs were made in different sittings. The per-bench ratio above, 0.53, is the one measured in a single sitting. The clean-clone run of 0664aee took 13 min 16 s and 73.1 CPU-minutes and ended SIGNOFF FAIL on the mode-change settle row (design failure log). 6a3496f mends that by starting each of the bench's edge searches one step cap after the last edge, which adds no simulation, and the per-bench times were not measured again after it. The MOSFET count of a whole-circuit run fell from 194 to 127: the merge took 71 instances out of div2a, and the mux gained four devices.
+
+The cut comes from these changes, each measured at tt before and after (design failure log, Run-time cut and the divide-by-4 pattern):
+
+| Change | Bench | Figures before and after | CPU at tt |
+|---|---|---|---|
+| div2a simulated from Magic's extraction with its parallel fingers merged into one instance with m and mult at the count (layout/merge_fingers.py, make extraction), every capacitance kept: 92 MOSFET instances become 21, and a whole-circuit run 194 become 123 | stage at tt and ss_hot, model, divide | every stage figure the same at both corners; fmax 5.0 and 3.875 GHz at tt and ss_hot, the same bisection points; divide 100 cycles and 3.60715 mA both times; LVS matches as before | stage 185 to 91 s for eight runs, model 258 to 156 s, divide 109 to 67 s |
+| step cap at a twentieth of an input period in place of a hundredth | swing | swing_mv within 0.24 mV, 393.2 to 398.8 mV at tt | 90 to 34 s |
+| the same | mode_change | shortest pulse 0.8685 to 0.8704 of 2/fin, change-over 244.6 to 245.5 ps | 120 to 29 s |
+| step cap at a twentieth in place of a fiftieth | sensitivity | 6 and 12 mVpp, the same; clk_mvpp 0.6 to 0.7% lower | 72 to 35 s for two samples |
+| the same in place of a hundredth | stage | 100 cycles, first edge within 30 ps | 112 to 29 s for four runs |
+| step cap at a twentieth in place of a fiftieth with div8 high (kept at a fiftieth dividing by 4, where alternation_ps needs it) | divide | 100 cycles, idd within 0.02% | 83 to 44 s at 2.0 GHz |
+| the whole circuit's fmax bisected from 8% under to 6% over the model's figure first, from 2 to 8 GHz only if that does not hold it | model | fmax 5.0 to 4.989 GHz at tt and 3.875 to 3.867 GHz at ss_hot, within the bisection's 50 MHz | 120 to 62 s for the whole circuit's part |
+
+Two further levers were measured and not taken. A step cap of 50 ps in the duty bench halved its runs but moved every duty figure by 0.13 to 0.29 points, past the bench's own 0.1. The supply_jitter bench with its three tones in one run cost 0.63 of the three single-tone runs, but its figures at ff_cold and ss_cold moved by 7 to 32%, because neither the prescaler there nor the reference is linear enough for the tones to superpose, so the row keeps one tone a run. The bias faults still aim at the swing row, because the loop bench gives no figure with the replica amplifier's inputs exchanged, and the select fault still reruns the full mode_change bench, now 20 s a run. supply_jitter is now the largest bench, at 27% of the simulated total.
