@@ -24,13 +24,13 @@ xbsn outp bn mb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 * Each output sees one device gated by q3p and one by q3n, so q3's state no longer changes what the
 * deselected pair loads or draws from either output, and each q3 edge kicks both outputs alike. The
 * sources sit on vdd, which the held common source nears except at the cold corners.
-xmirrorp outp bp vdd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmirrorp outp bp vdd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; the size of xbsn, so each output carries the same overlap from q3p and q3n
 xmirrorn outn bn vdd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Hold the deselected pair off
 * A deselected pair's common source floats, and q3 leaves it where the sense device with the high gate
 * still conducts from out's loads. A pfet on the low select pulls that source up toward vdd instead.
-xholda ma seln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholda ma seln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; small, it only holds a floating node against leakage, and loads the select little
 xholdb mb selp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Select pair
