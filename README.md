@@ -199,7 +199,7 @@ CI's budget is 200 CPU-minutes for the whole of `.ci/run` on a clean clone, user
 
 The runs in CI count the fault reruns: eight swing runs for the two bias faults, four mode_change runs for the select fault, four model_current runs for the replica fault and twelve rail runs for the rail fault. The self-test bench, the flow and the unit tests are not in the table. They did not change, apart from new unit tests, and CI's whole time below includes them.
 
-The whole of `.ci/run` on a clean clone of commit 6a3496f, package installs included, took 12 min 24 s of wall time on 8 cores (AMD EPYC) and 67.8 CPU-minutes (66.5 user and 1.3 system) on 2026-12-21, against 27 min 42 s and 166 CPU-minutes for the clean-clone run of 71fdc49 on the same machine type. That is 34% of the 200 CPU-minute budget. On 2 cores it would take about 34 minutes at this machine's speed, or about 68 minutes on a machine half as fast, inside CI's 120. It is 0.41 of the run before, but the two runs were made in different sittings. The per-bench ratio above, 0.53, is the one measured in a single sitting. The clean-clone run of 0664aee took 13 min 16 s and 73.1 CPU-minutes and ended SIGNOFF FAIL on the mode-change settle row (design failure log). 6a3496f mends that by starting each of the bench's edge searches one step cap after the last edge, which adds no simulation, and the per-bench times were not measured again after it. The MOSFET count of a whole-circuit run fell from 194 to 127: the merge took 71 instances out of div2a, and the mux gained four devices.
+The whole of `.ci/run` on a clean clone of commit 6a3496f, package installs included, took 12 min 24 s of wall time on 8 cores (AMD EPYC) and 67.8 CPU-minutes (66.5 user and 1.3 system) on 2026-12-21, against 27 min 42 s and 166 CPU-minutes for the clean-clone run of 71fdc49 on the same machine type. That is 34% of the 200 CPU-minute budget. On 2 cores it would take about 34 minutes at this machine's speed, or about 68 minutes on a machine half as fast, inside CI's 120. It is 0.41 of the run before, but the two runs were made in different sittings. A second clean-clone run, of b3d9559, whose changes after 6a3496f are comments and documents, gave the same figures in 13 min 35 s and 77.6 CPU-minutes, so runs of the same commit on this machine differ by about 15%. The per-bench ratio above, 0.53, is the one measured in a single sitting. The clean-clone run of 0664aee took 13 min 16 s and 73.1 CPU-minutes and ended SIGNOFF FAIL on the mode-change settle row (design failure log). 6a3496f mends that by starting each of the bench's edge searches one step cap after the last edge, which adds no simulation, and the per-bench times were not measured again after it. The MOSFET count of a whole-circuit run fell from 194 to 127: the merge took 71 instances out of div2a, and the mux gained four devices.
 
 The cut comes from these changes, each measured at tt before and after (design failure log, Run-time cut and the divide-by-4 pattern):
 
