@@ -400,3 +400,9 @@ A first crossing just before the settle refused a good run
 
 The same edge found twice under the coarser step
    The first clean-clone run of .ci/run with the mode_change step cap at a twentieth of an input period gave no settle figure at ss_hot: changes 4 and 12, into divide-by-8, read as never settled. meas interpolates a crossing inside the step that spans it, and that step may start before the search's from=, so a search that started 1 ps after the last rising edge found the same edge again and the collection of edges stopped after one. Each search of the bench now starts one step cap after the last edge. No stand-in reproduces the case, because the stand-in runs at a hundredth of an input period.
+
+A row parameter that the deck used only inside expressions
+   The first run of make alternation-div8 stopped before simulating, because signoff refuses a parameter that a deck never uses as {fine}, and the divide bench used fine only inside the step cap's expression. The deck now also passes it on as a parameter of its own.
+
+Two make targets extracted div2a at once
+   make supply-jitter-divide8 and make datasheet-runs, started together, both ran the extraction target, and the second extraction stopped on the first one's signoff folder ("another run is using"). Run such targets one after another, or run the second one's signoff sim commands once the extraction is in place. Deleting and rewriting the merged netlist while the other target's runs read it would also have broken them.

@@ -74,7 +74,7 @@ div2c is a second instance of div2b, clocked by q2, and it runs in both modes. T
 
 The change-over from q2's falling crossing to the select's crossing stays at 315 ps or less, inside the 0.5 ns that the mode change allows at ss_hot. Two make targets outside CI cover the rest, and doc/datasheet.rst records their results: `make metastability` brings the select's first latch to balance at ss_hot, and `make startup-div8` starts the prescaler with div8 high at every corner. Neither was run again after the mux changed.
 
-While div8 is low, div2c keeps toggling, and its q3 would reach out through the mux's deselected input pair. Successive output periods then alternated by 2.2 ps at tt and 5.1 ps at ss_hot at 2.0 GHz, which a PLL's phase detector sees as a spur at half its reference frequency. The mux now isolates the deselected pair. An LVT pfet on the low select holds that pair's common source up near vdd, so the device with the high gate no longer conducts from the loads, and each device of input b has a twin of the same size on the same q3 line, with its drain on the opposite output and its source on vdd, so each q3 edge kicks both outputs alike. The other way out, stopping div2c while div8 is low, would save its 0.35 mA, but it needs an enable held by div8 and three states of the select, a rest current that holds q3 at a clear low and a full first q3 period after each start. Each of those is a new hazard in a change-over that the pulse row and the 0.5 ns window already hold closely, and the supply current does not need the saving. The hold pfets load the select's outputs, which made the change-over 14 to 19 ps slower and the shortest pulse about 0.016 of 2/fin shorter. The divide bench prints alternation_ps, the magnitude of the difference between the mean odd and the mean even output period over its 100 cycles, and a project row holds it to 0.3 ps at every corner at 2.0 GHz: it reads 0.022 ps at tt, 0.141 ps at ss_hot, 0.236 ps at ss_cold and 0.167 ps at ff_cold. With div8 high the periods agree within 0.008 ps (`make alternation-div8`). Three attempts led to this mux, and doc/failures.rst describes them.
+While div8 is low, div2c keeps toggling, and its q3 would reach out through the mux's deselected input pair. Successive output periods then alternated by 2.2 ps at tt and 5.1 ps at ss_hot at 2.0 GHz (divide bench on 9ecb726 with the alternation measure added, development runs of 2026-12-21, schematic with div2a extracted), which a PLL's phase detector sees as a spur at half its reference frequency. The mux now isolates the deselected pair. An LVT pfet on the low select holds that pair's common source up near vdd, so the device with the high gate no longer conducts from the loads, and each device of input b has a twin of the same size on the same q3 line, with its drain on the opposite output and its source on vdd, so each q3 edge kicks both outputs alike. The other way out, stopping div2c while div8 is low, would save its 0.35 mA, but it needs an enable held by div8 and three states of the select, a rest current that holds q3 at a clear low and a full first q3 period after each start. Each of those is a new hazard in a change-over that the pulse row and the 0.5 ns window already hold closely, and the supply current does not need the saving. The hold pfets load the select's outputs, which made the change-over 14 to 19 ps slower and the shortest pulse about 0.016 of 2/fin shorter (mode_change at tt before and after in development runs of the same day, and at ss_hot against the sign-off run of 71fdc49). The divide bench prints alternation_ps, the magnitude of the difference between the mean odd and the mean even output period over its 100 cycles, and a project row holds it to 0.3 ps at every corner at 2.0 GHz: it reads 0.022 ps at tt, 0.141 ps at ss_hot, 0.236 ps at ss_cold and 0.167 ps at ff_cold. With div8 high the periods agree within 0.008 ps (`make alternation-div8` of 2026-12-21 on 1ac81a1, whose circuit is the one signed off, schematic with div2a extracted). Three attempts led to this mux, and doc/failures.rst describes them.
 
 ### Model, self-test and flow
 
@@ -201,7 +201,7 @@ The runs in CI count the fault reruns: eight swing runs for the two bias faults,
 
 The whole of `.ci/run` on a clean clone of commit 6a3496f, package installs included, took 12 min 24 s of wall time on 8 cores (AMD EPYC) and 67.8 CPU-minutes (66.5 user and 1.3 system) on 2026-12-21, against 27 min 42 s and 166 CPU-minutes for the clean-clone run of 71fdc49 on the same machine type. That is 34% of the 200 CPU-minute budget. On 2 cores it would take about 34 minutes at this machine's speed, or about 68 minutes on a machine half as fast, inside CI's 120. It is 0.41 of the run before, but the two runs were made in different sittings. A second clean-clone run, of b3d9559, whose changes after 6a3496f are comments and documents, gave the same figures in 13 min 35 s and 77.6 CPU-minutes, so runs of the same commit on this machine differ by about 15%. The per-bench ratio above, 0.53, is the one measured in a single sitting. The clean-clone run of 0664aee took 13 min 16 s and 73.1 CPU-minutes and ended SIGNOFF FAIL on the mode-change settle row (design failure log). 6a3496f mends that by starting each of the bench's edge searches one step cap after the last edge, which adds no simulation, and the per-bench times were not measured again after it. The MOSFET count of a whole-circuit run fell from 194 to 127: the merge took 71 instances out of div2a, and the mux gained four devices.
 
-The cut comes from these changes, each measured at tt before and after (design failure log, Run-time cut and the divide-by-4 pattern):
+The cut comes from these changes, each measured at tt before and after in development runs of 2026-12-21 with `signoff sim -j 1`, on the schematic with div2a extracted, while other runs shared the machine (design failure log, Run-time cut and the divide-by-4 pattern):
 
 | Change | Bench | Figures before and after | CPU at tt |
 |---|---|---|---|
