@@ -4,11 +4,16 @@ Replica bias start-up from a supply ramp
 .include ../cells/isspra_top.spice
 
 * Defaults for a run by hand
-.param vdd=1.8 fin=0.5e9 vin=0.2 ratio=4
-.csparam period_in={1/fin} ratio={ratio}
+* toff = 0 starts from every node discharged. toff > 0 is a power cycle: vdd ramps up in 1 us,
+* stays on for 2 us, falls to 0 V in 10 ns, stays off for toff and comes back with the same 1 us
+* ramp, from whose start (tstart) every figure is timed.
+.param vdd=1.8 fin=0.5e9 vin=0.2 ratio=4 toff=0
+.param tdown={toff > 0 ? 3u : 1} tback={tdown + 10n + max(toff, 1n)}
+.csparam period_in={1/fin} ratio={ratio} toff={toff} tstart={toff > 0 ? tback : 0}
 
 * Sources
-vsup vdd 0 pwl(0 0 1u {vdd})
+* Without a power cycle, every corner of the pwl after the first ramp lies past the end of the run.
+vsup vdd 0 pwl(0 0 1u {vdd} {tdown} {vdd} {tdown + 10n} 0 {tback} 0 {tback + 1u} {vdd})
 vsp sp 0 sin(0 {vin/4} {fin})
 rsp sp inp 50
 vsn sn 0 sin(0 {-vin/4} {fin})
@@ -16,7 +21,7 @@ rsn sn inn 50
 iiref iref 0 50u
 
 * Mode select through a kit inverter on the ramping supply, as the user's logic drives div8
-vmode mode 0 pwl(0 0 1u {ratio == 8 ? 0 : vdd})
+emode mode 0 vdd 0 {ratio == 8 ? 0 : 1}
 xmode mode 0 0 vdd vdd div8 sky130_fd_sc_hd__inv_1
 
 * Device under test
@@ -26,35 +31,53 @@ cload out 0 50f
 * Start with vbn discharged
 .ic v(xdut.vbn)=0
 
-* Kick each divider during the ramp
+* Kick each divider during each ramp
 * A simulated start is exactly symmetric and has no noise to leave the balanced state,
-* so three 1 fC pulses on one output of each stage stand in for it.
-ikicka 0 xdut.ck2p pwl(0 0 0.5u 0 0.5001u 10u 0.5002u 0 0.75u 0 0.7501u 10u 0.7502u 0 1u 0 1.0001u 10u 1.0002u 0)
-ikickb 0 xdut.q2p pwl(0 0 0.5u 0 0.5001u 10u 0.5002u 0 0.75u 0 0.7501u 10u 0.7502u 0 1u 0 1.0001u 10u 1.0002u 0)
+* so three 1 fC pulses on one output of each stage stand in for it, in the return ramp too.
+.param tkick={toff > 0 ? tback : 1}
+ikicka 0 xdut.ck2p pwl(0 0 0.5u 0 0.5001u 10u 0.5002u 0 0.75u 0 0.7501u 10u 0.7502u 0 1u 0 1.0001u 10u 1.0002u 0
++ {tkick + 0.5u} 0 {tkick + 0.5001u} 10u {tkick + 0.5002u} 0 {tkick + 0.75u} 0 {tkick + 0.7501u} 10u
++ {tkick + 0.7502u} 0 {tkick + 1u} 0 {tkick + 1.0001u} 10u {tkick + 1.0002u} 0)
+ikickb 0 xdut.q2p pwl(0 0 0.5u 0 0.5001u 10u 0.5002u 0 0.75u 0 0.7501u 10u 0.7502u 0 1u 0 1.0001u 10u 1.0002u 0
++ {tkick + 0.5u} 0 {tkick + 0.5001u} 10u {tkick + 0.5002u} 0 {tkick + 0.75u} 0 {tkick + 0.7501u} 10u
++ {tkick + 0.7502u} 0 {tkick + 1u} 0 {tkick + 1.0001u} 10u {tkick + 1.0002u} 0)
 
 * Measures
 .control
 set num_threads=1
 save v(vdd) v(out) v(xdut.rep) v(xdut.vbn) v(xdut.vddq)
 
+* Refuse an off time that is not a time
+if toff < 0
+  echo "startup: toff = $&toff s is negative, no settle time"
+  quit 1
+end
+
 * Ramp the supply
-* The run pauses at 3 us, which leaves a settle time up to the 2000 ns limit its 10 output periods.
-* Where the later of the two settles has not been seen out by then, it goes on in steps of 2 us up
-* to 9 us, so that a late settle still gives a figure.
-let tcheck = 3u
-let tlast = 9u
+* The run pauses 3 us after the timed ramp starts, which leaves a settle time up to the 2000 ns
+* limit its 10 output periods. Where the later of the two settles has not been seen out by then,
+* it goes on in steps of 2 us up to 9 us after that start, so that a late settle still gives a figure.
+let tcheck = tstart + 3u
+let tlast = tstart + 9u
 let tguard = 1u
+if toff > 0
+  echo "startup: power cycle, vdd off for $&toff s, timed ramp from $&tstart s"
+end
 echo "startup: ramping vdd, transient to $&tcheck s"
 stop when time > $&tcheck
 tran 50p $&tlast 0 50p uic
 echo "startup: measuring the replica swing, vddq and the output edges"
 
-* Find the supply at 90%
+* Find the supply at 90% in the timed ramp
 let vfinal = v(vdd)[length(v(vdd)) - 1]
 let half = vfinal/2
 let level90 = 0.9*vfinal
 let t90 = -1
-meas tran t90 when v(vdd)=$&level90 rise=1
+meas tran t90 when v(vdd)=$&level90 rise=1 td=$&tstart
+if t90 < tstart
+  echo "startup: the supply never reached 90% in the timed ramp, no settle time"
+  quit 1
+end
 
 let measuring = 1
 while measuring

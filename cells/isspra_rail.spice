@@ -39,6 +39,12 @@ xswitch gate sw vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.5 nf=2 ad=1.45 as=2
 * vbnlow falls once a replica finger from vbn carries more than the pull-up's 4 uA, and good rises.
 * The delay holds the switch on for about 1 us more, past the end of a 1 us ramp, and the two
 * inverters after it release the switch at once (1.4 to 2.1 us into the start-up bench's ramp).
+* The delay restarts at every return of the supply. Nothing else discharges late while vdd is off,
+* and a late still above the inverter's threshold holds the switch off through the next ramp. vbn
+* falls to 0.2 V within 0.1 us of the supply's loss (ss_cold), so vbnlow rises with each ramp and
+* xreset empties late before good charges it again: the switch then comes on 0.58 us into a 1 us
+* return ramp and lets go 1.95 to 1.98 us into it after 20 ns, 100 ns or 2 us off (development
+* runs at ss_cold).
 xrpull1 vdd pull1 vss sky130_fd_pr__res_high_po w=0.35 l=100   ; four units, 400 kOhm
 xrpull2 pull1 pull2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrpull3 pull2 pull3 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -55,6 +61,7 @@ xrdelay6 delay5 delay6 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrdelay7 delay6 delay7 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrdelay8 delay7 late vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcdelay late vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 1.8 pF, about 1.5 us with the resistor
+xreset late vbnlow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; empties 1.8 pF from 1.1 V in 0.1 us at ss_cold once vbnlow passes 0.8 V
 * The first inverter's pull-up is LVT so that latebar follows the ramp from its start and sw stays low.
 xlate_p latebar late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, for a small crowbar current while late crosses
 xlate_n latebar late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
