@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 TEST_LOGS := build/test
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test unit signoff pending clean layout extraction layout-png crossings d2s-delay datasheet datasheet-runs flow selftest
+.PHONY: sim test unit signoff pending clean layout extraction layout-png crossings d2s-delay datasheet datasheet-table datasheet-runs flow selftest
 
 # Divide bench at typical, 2.0 GHz and 200 mVpp
 sim:
@@ -91,6 +91,10 @@ datasheet-runs: extraction
 RUN ?= the last sign-off run
 datasheet: layout-png $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plots.py build/datasheet build/signoff doc "$(RUN)"
+
+# The datasheet's table of figures alone, from the last sign-off run, named by RUN
+datasheet-table:
+	$(PYTHON) doc/plots.py --table build/signoff doc "$(RUN)"
 
 # Plotting environment, kept outside the checkout
 $(PLOT_ENV)/bin/python:

@@ -252,3 +252,8 @@ The plan to cut CI's run time and to remove div2c's pattern from the divide-by-4
      - moderate
      - The divide bench prints the magnitude of the difference between the mean odd and the mean even period, and only when every counted cycle is correct.
      - divide at every corner at 2.0 GHz (0.022 to 0.236 ps). Unit tests: stand-ins with odd periods 2 ps longer and even periods 3 ps longer read 2.00 and 3.00 ps, an ideal divider reads zero, and a missing, extra or drifting edge or a stopped output prints no figure.
+   * - 37
+     - After 2 or 4 us off, late still holds the start-up switch off, so vddq recovers through the 3 us filter.
+     - serious
+     - An nfet on vbnlow empties late in every ramp.
+     - startup_power_cycle, 8394f75's sign-off: 119 to 227 ns.

@@ -21,7 +21,7 @@ Isspra is a clock prescaler for the PLL feedback path of a SKY130 microcontrolle
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 6a3496f on 2026-12-21 (both configurations of `make test`, both SIGNOFF PASS). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only, its parallel fingers merged by layout/merge_fingers.py) and the other blocks, the rail among them, as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 8394f75 on 2026-12-22 (both configurations of `make test`, both SIGNOFF PASS). Each bench simulates the whole circuit or the blocks it names with ngspice and the PDK's models, with div2a extracted from its layout (Magic, capacitance only, its parallel fingers merged by layout/merge_fingers.py) and the other blocks, the rail among them, as schematics with junction areas and estimated wire loads. signoff calls such a run "schematic" because not every block is drawn. Where gives the corner, input and mismatch sample of the worst figure, and Least and Greatest span every corner and sample of the row. doc/datasheet.rst holds the same rows with their typical values, and the datasheet's plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -30,11 +30,12 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | Divides by 8 at typical with div8 high, 100 output cycles | 100 | 100 | | tt, 2.0 GHz, 200 mVpp | 100 | 100 | met |
 | Correct division by 8 from 0.5 to 2.0 GHz, at 200 mVpp | 100 | 100 | | every corner | 100 | 100 | met |
 | Input sensitivity at 2.0 GHz, with mismatch | at most 200 | 14 | mVpp | ss_cold, sample 1 | 4 | 14 | met |
-| Latch swing, single-ended I R, every latch | 300 to 500 | 470.95 | mV | ss_hot | 335.16 | 470.95 | met |
+| Latch swing, single-ended I R, every latch | 300 to 500 | 470.88 | mV | ss_hot | 335.05 | 470.88 | met |
 | Duty cycle at 1.6 GHz into 50 fF, with mismatch | 45 to 55 | 51.9 | % | ff_cold, sample 5 | 48.7 | 51.9 | met |
 | Supply current at 2.0 GHz into 50 fF | at most 4.2 | 3.61 | mA | tt | 3.61 | 3.61 | met |
 | Replica-bias loop phase margin | at least 55 | 91.8 | deg | ss_hot | 91.8 | 96.4 | met |
 | Start-up from a supply ramp, the later of the swing and vddq | at most 2000 | 223 | ns | ss_cold | 119 | 223 | met |
+| Start-up after a power-down: a 1 us ramp, 2 us on, 10 ns down, 2 or 4 us off and the same 1 us ramp back, timed from the return, the later of the swing and vddq (project row) | at most 2000 | 227 | ns | ss_hot, 2 us off | 119 | 227 | met |
 | Highest divide frequency at 200 mVpp, model against transistors | at most 10 | 1.60 | % | ss_hot | 0.13 | 1.60 | met |
 | Supply-induced jitter over the CMOS reference, 1, 10 and 50 MHz tones (project row) | at most 0.33 | 0.253 | | tt, 50 MHz tone | 0.029 | 0.253 | met |
 | vddq's tone under a 20 mVpp supply tone, 1, 10 and 50 MHz (project row) | at most 3 | 1.91 | mVpp | ff_cold, 1 MHz tone | 0.28 | 1.91 | met |
@@ -156,6 +157,7 @@ Draw and extract div2a, run the unit tests, sign off both configurations over ev
 | `make supply-jitter-divide8` | the supply_jitter bench with div8 high against a divide-by-8 of the same flip-flops, at every corner and tone |
 | `make datasheet-runs` | the datasheet's sweeps (sensitivity from 0.3 to 6 GHz at tt and ss_hot, supply current against frequency, the model at tt and ss_hot, the model's current and one mode change at tt) |
 | `make datasheet` | the datasheet's plots and table of figures, from those sweeps and the last sign-off run in build/signoff (name that run with RUN="...") |
+| `make datasheet-table` | the datasheet's table of figures alone, from the last sign-off run in build/signoff (name that run with RUN="...") |
 
 `make datasheet` makes a Python environment outside the checkout (/tmp/isspra-plotenv, or PLOT_ENV) and installs matplotlib into it from PyPI.
 
@@ -200,6 +202,8 @@ CI's budget is 200 CPU-minutes for the whole of `.ci/run` on a clean clone, user
 The runs in CI count the fault reruns: eight swing runs for the two bias faults, four mode_change runs for the select fault, four model_current runs for the replica fault and twelve rail runs for the rail fault. The self-test bench, the flow and the unit tests are not in the table. They did not change, apart from new unit tests, and CI's whole time below includes them.
 
 The whole of `.ci/run` on a clean clone of commit 6a3496f, package installs included, took 12 min 24 s of wall time on 8 cores (AMD EPYC) and 67.8 CPU-minutes (66.5 user and 1.3 system) on 2026-12-21, against 27 min 42 s and 166 CPU-minutes for the clean-clone run of 71fdc49 on the same machine type. That is 34% of the 200 CPU-minute budget. On 2 cores it would take about 34 minutes at this machine's speed, or about 68 minutes on a machine half as fast, inside CI's 120. It is 0.41 of the run before, but the two runs were made in different sittings. A second clean-clone run, of b3d9559, whose changes after 6a3496f are comments and documents, gave the same figures in 13 min 35 s and 77.6 CPU-minutes, so runs of the same commit on this machine differ by about 15%. The per-bench ratio above, 0.53, is the one measured in a single sitting. The clean-clone run of 0664aee took 13 min 16 s and 73.1 CPU-minutes and ended SIGNOFF FAIL on the mode-change settle row (design failure log). 6a3496f mends that by starting each of the bench's edge searches one step cap after the last edge, which adds no simulation, and the per-bench times were not measured again after it. The MOSFET count of a whole-circuit run fell from 194 to 127: the merge took 71 instances out of div2a, and the mux gained four devices.
+
+The power-down row adds eight start-up runs, each of which simulates the first start, the 2 us on and the time off before the timed return. At tt a run took 262 CPU-seconds after 2 us off and 343 after 4 us off, against 112 for the start from a discharged circuit (`signoff sim -j 1`, one run at a time, on an 8-core Intel Xeon at 2.0 GHz on 2026-12-22), so the row costs about 40 CPU-minutes over the four corners on that machine. The whole of `.ci/run` on a clean clone of commit 8394f75, package installs included, took 28 min 9 s of wall time on that machine and 171.7 CPU-minutes (169.8 user and 1.9 system) on 2026-12-22, 86% of the 200 CPU-minute budget. That machine ran the start-up bench from a discharged circuit 1.54 times slower than the AMD EPYC above (112 against 72.6 CPU-seconds at tt), so its figure is not comparable with the AMD runs. On 2 cores it would take about 86 minutes at that machine's speed, inside CI's 120.
 
 The cut comes from these changes, each measured at tt before and after in development runs of 2026-12-21 with `signoff sim -j 1`, on the schematic with div2a extracted, while other runs shared the machine (design failure log, Run-time cut and the divide-by-4 pattern):
 
