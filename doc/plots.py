@@ -102,6 +102,16 @@ SOURCES = {"model": "model", "selftest": "logic, on the model", "flow": "routed 
 RESOLUTION = {"sensitivity": 2.0, "model_agreement": 1.0}
 
 
+# Conditions of a row that its locked words leave out, printed after them in the datasheet's table
+CONDITIONS = {"startup": "from a 1 us supply ramp, every node discharged; the figure is the later of the swing and vddq"}
+
+
+def row_text(name, about):
+    """A row's words for the datasheet's table, with the conditions that they leave out."""
+    condition = CONDITIONS.get(name)
+    return f"{about} ({condition})" if condition else about
+
+
 def figure_text(value, resolution=None):
     """A figure to three significant digits at most, and no finer than its resolution."""
     value = float(value)
@@ -160,7 +170,7 @@ def figure_table(runs, run):
                 typical = "" if typ is None else figure_text(typ, resolution)
             source = SOURCES.get(name.split("_")[0],
                                  "transistors, div2a extracted, other blocks schematic")
-            lines += [f"   * - {row['Row']}", f"     - {cell_text(row['Least'], resolution)}",
+            lines += [f"   * - {row_text(name, row['Row'])}", f"     - {cell_text(row['Least'], resolution)}",
                       f"     - {typical}", f"     - {cell_text(row['Greatest'], resolution)}",
                       f"     - {row['Unit']}", f"     - {row['Limit']}", f"     - {source}",
                       f"     - {row['Status']}"]

@@ -67,6 +67,12 @@ def test_sign_off_table_rows(tmp_path):
     assert row["Greatest"] == "470.88"
 
 
+def test_a_row_with_left_out_conditions_carries_them():
+    text = plots.row_text("startup", "Start-up from a supply ramp")
+    assert text.startswith("Start-up from a supply ramp (from a 1 us supply ramp, every node discharged")
+    assert plots.row_text("swing", "Latch swing") == "Latch swing"
+
+
 def test_a_garbled_table_fails(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE.replace("| mV | ss_hot |", "| mV |"))

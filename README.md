@@ -34,7 +34,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | Duty cycle at 1.6 GHz into 50 fF, with mismatch | 45 to 55 | 51.9 | % | ff_cold, sample 5 | 48.7 | 51.9 | met |
 | Supply current at 2.0 GHz into 50 fF | at most 4.2 | 3.61 | mA | tt | 3.61 | 3.61 | met |
 | Replica-bias loop phase margin | at least 55 | 91.8 | deg | ss_hot | 91.8 | 96.4 | met |
-| Start-up from a supply ramp, the later of the swing and vddq | at most 2000 | 223 | ns | ss_cold | 119 | 223 | met |
+| Start-up from a 1 us supply ramp, every node discharged, the later of the swing and vddq | at most 2000 | 223 | ns | ss_cold | 119 | 223 | met |
 | Start-up after a power-down: a 1 us ramp, 2 us on, 10 ns down, 2 or 4 us off and the same 1 us ramp back, timed from the return, the later of the swing and vddq (project row) | at most 2000 | 227 | ns | ss_hot, 2 us off | 119 | 227 | met |
 | Highest divide frequency at 200 mVpp, model against transistors | at most 10 | 1.60 | % | ss_hot | 0.13 | 1.60 | met |
 | Supply-induced jitter over the CMOS reference, 1, 10 and 50 MHz tones (project row) | at most 0.33 | 0.253 | | tt, 50 MHz tone | 0.029 | 0.253 | met |
@@ -60,7 +60,7 @@ The drawn div2a passes DRC in KLayout and Magic and matches its schematic in LVS
 
 The planted faults are caught as follows. The replica amplifier's inputs exchanged fails the swing row. The replica load drawn at half its length fails the swing row, and it also fails the model's supply-current row, whose model_current bench reads 6.72 mA under it at ff_cold (4.11 to 6.72 mA over the corners), which shows that the fault moves a figure of the model. The rail's gate filter bypassed, with the follower's gate on vdd, lets 7.6 to 17.9 mVpp of the tone onto vddq and fails the rail row in all twelve cases. The select flip-flop's clock pair exchanged, which changes sel where q2 and q3 differ, leaves runts of 0.190 to 0.360 of 2/fin at the four corners and fails the mode-change pulse row. A cross-coupled drain wired to the wrong output fails LVS. The counter window one reference period short fails the self-test bench (11 cases go wrong).
 
-Stretch rows gate nothing. The pending list (signoff/pending) holds the blocks still simulated as schematics, the divide-by-8 mode's supply-induced jitter, which a make target outside CI measures, the aims of the architecture that are still missed (among them the supply-induced jitter's 0.15) and the stretch phase-noise row.
+Stretch rows gate nothing. The pending list (signoff/pending) holds the blocks still simulated as schematics, the divide-by-8 mode's supply-induced jitter, which a make target outside CI measures, the aims of the architecture that are still missed (among them the supply-induced jitter's 0.15), a start from a 20 us supply ramp, whose vddq settles microseconds past the start-up row's 2000 ns, and the stretch phase-noise row.
 
 ### Divide-by-8 mode
 
