@@ -34,20 +34,20 @@ cload out 0 50f
 * Kick each divider during each ramp
 * A simulated start is exactly symmetric and has no noise to leave the balanced state,
 * so three 1 fC pulses on one output of each stage stand in for it, in the return ramp too.
+* vkick carries the pulses in volts, and each kick source turns them into amperes.
 .param tkick={toff > 0 ? tback : 1}
-ikicka 0 xdut.ck2p pwl(0 0 0.5u 0 0.5001u 10u 0.5002u 0 0.75u 0 0.7501u 10u 0.7502u 0 1u 0 1.0001u 10u 1.0002u 0
+vkick kick 0 pwl(0 0 0.5u 0 0.5001u 10u 0.5002u 0 0.75u 0 0.7501u 10u 0.7502u 0 1u 0 1.0001u 10u 1.0002u 0
 + {tkick + 0.5u} 0 {tkick + 0.5001u} 10u {tkick + 0.5002u} 0 {tkick + 0.75u} 0 {tkick + 0.7501u} 10u
 + {tkick + 0.7502u} 0 {tkick + 1u} 0 {tkick + 1.0001u} 10u {tkick + 1.0002u} 0)
-ikickb 0 xdut.q2p pwl(0 0 0.5u 0 0.5001u 10u 0.5002u 0 0.75u 0 0.7501u 10u 0.7502u 0 1u 0 1.0001u 10u 1.0002u 0
-+ {tkick + 0.5u} 0 {tkick + 0.5001u} 10u {tkick + 0.5002u} 0 {tkick + 0.75u} 0 {tkick + 0.7501u} 10u
-+ {tkick + 0.7502u} 0 {tkick + 1u} 0 {tkick + 1.0001u} 10u {tkick + 1.0002u} 0)
+gkicka 0 xdut.ck2p kick 0 1
+gkickb 0 xdut.q2p kick 0 1
 
 * Measures
 .control
 set num_threads=1
 save v(vdd) v(out) v(xdut.rep) v(xdut.vbn) v(xdut.vddq)
 
-* Refuse an off time that is not a time
+* Refuse a negative off time
 if toff < 0
   echo "startup: toff = $&toff s is negative, no settle time"
   quit 1
