@@ -44,7 +44,7 @@ xswitch gate sw vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.5 nf=2 ad=1.45 as=2
 * falls to 0.2 V within 0.1 us of the supply's loss (ss_cold), so vbnlow rises with each ramp and
 * xreset empties late before good charges it again: the switch then comes on 0.58 us into a 1 us
 * return ramp and lets go 1.95 to 1.98 us into it after 20 ns, 100 ns or 2 us off (development
-* runs at ss_cold).
+* runs at ss_cold, schematic).
 xrpull1 vdd pull1 vss sky130_fd_pr__res_high_po w=0.35 l=100   ; four units, 400 kOhm
 xrpull2 pull1 pull2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrpull3 pull2 pull3 vss sky130_fd_pr__res_high_po w=0.35 l=100

@@ -181,7 +181,10 @@ The converter's tail kicked vbn
    In the sign-off run of .ci/run on a clean clone of 054d914 the start-up bench gave no figure at tt, ss_hot and ss_cold: the replica swing still crossed the edge of its 2% band at the end of its 9 us run. The converter's tail drain falls almost to vss while the mirror is off and recovers at the next edge, and the tail, sixteen 1 um fingers on vbn, coupled each step into vbn, which every CML tail and the replica share. Its gate now takes vbn through 100 kOhm with 0.5 pF beside it, and the start-up bench reads 134 ns at tt and 215 ns at ss_hot. The supply_jitter ratio, which the converter's response had partly offset, rose at tt from 0.149 and 0.138 to 0.203 and 0.217 at 10 and 50 MHz, and at ff_cold at 50 MHz from 0.202 to 0.243 (development runs).
 
 The power-good delay kept its charge through a power-down
-   The start-up bench started only from every node discharged, so no run cycled the supply. With the supply on for 2 us, off for 2 or 4 us and back with the same 1 us ramp, the start-up bench read 8100 ns at ss_cold after both off times, the end of its run, with vddq still outside its band (development runs of 2026-12-22 on 483d242's circuit). Nothing discharged the delay node late while vdd was off. It still held 0.89 V when the supply returned, so latebar stayed low and the start-up switch off, while the follower's gate, pulled down to 0.5 V through the switch's drain junction, recharged through the 3 us filter alone. An nfet on late, gated by vbnlow, now empties the delay while vbn is down, which it is early in every ramp. The bench has a power-cycle case (toff), and the project row startup_power_cycle holds it to 2000 ns at every corner after 2 and 4 us off. The same runs after the fix read 220.9 ns at ss_cold after both off times, and the sign-off run of .ci/run on a clean clone of 8394f75 reads 119 to 227 ns over the four corners and both off times.
+   The start-up bench started only from every node discharged, so no run cycled the supply. With the supply on for 2 us, off for 2 or 4 us and back with the same 1 us ramp, the start-up bench read 8100 ns at ss_cold after both off times, the end of its run, with vddq still outside its band (development runs of 2026-12-22 on 483d242's circuit, schematic with div2a extracted). Nothing discharged the delay node late while vdd was off. It still held 0.89 V when the supply returned, so latebar stayed low and the start-up switch off, while the follower's gate, pulled down to 0.5 V through the switch's drain junction, recharged through the 3 us filter alone. An nfet on late, gated by vbnlow, now empties the delay while vbn is down, which it is early in every ramp. The bench has a power-cycle case (toff), and the project row startup_power_cycle holds it to 2000 ns at every corner after 2 and 4 us off. The same runs after the fix read 220.9 ns at ss_cold after both off times, and the sign-off run of .ci/run on a clean clone of 8394f75 reads 119 to 227 ns over the four corners and both off times.
+
+A slow supply ramp leaves vddq behind
+   From a 20 us supply ramp with every node discharged, vddq came within 2% of its settled value only about 6 us (tt) and 8 us (ss_cold) after the ramp's end, while the swing had settled before it (development runs of 2026-12-22 of the start-up deck with a 20 us ramp on the circuit of 8394f75, schematic with div2a extracted). The power-good delay runs a fixed time from vbn's rise, so the start-up switch lets go while a slow supply is still rising, and the follower's gate then follows vdd through its 3 us filter alone. It is not fixed. The case is on the pending list, and no row or bench holds a slow ramp.
 
 Benches
 -------
