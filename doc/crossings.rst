@@ -110,7 +110,7 @@ With the inputs held at 0 V behind 50 ohm (the idle bench, over 100 ns after 200
 Divide-by-8 path
 ----------------
 
-With div2c, the select and the mux in place, the divide bench at ratio 8 (0.5 and 2.0 GHz, 200 mVpp), the mode_change bench at 2.0 GHz, and the swing and loop benches, which read the new latches and carry their tails, were run once at every crossing with ``signoff sim`` on 2026-12-21, on the present cells (div2a extracted, the other blocks as schematics). Every run divided and every figure lies inside its row's limits. The stage bench of the buffer and div2a, the start-up and idle benches and the converter's duty were not run again at the crossings with the present cells.
+With div2c, the select and the mux in place, the divide bench at ratio 8 (0.5 and 2.0 GHz, 200 mVpp), the mode_change bench at 2.0 GHz, and the swing and loop benches, which read the new latches and carry their tails, were run once at every crossing with ``signoff sim`` on 2026-12-21, on the present cells (div2a extracted, the other blocks as schematics). Every run divided and every figure lies inside its row's limits. The stage bench of the buffer and div2a, the idle bench and the converter's duty were not run again at the crossings with the present cells. The start-up bench was, as the next section gives.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +200,36 @@ With the rail and the converter on it in place (71fdc49), the rail bench (a 20 m
      - 94.3
 
 The rail's worst case, 2.18 mVpp at ff_hot_low and 1 MHz, keeps 0.82 mVpp from the 3 mVpp row, because the low passives lower the gate filter's resistance and capacitance and raise its corner.
+
+Start-up after a power-down
+---------------------------
+
+The start-up bench was run once at every crossing with ``signoff sim`` on 2026-12-22, on the circuit of 78570f3 (div2a extracted, the other blocks as schematics), from a discharged circuit and after 2 and 4 us off with the return's 1 us ramp. Every run divided, and every figure lies inside the 2000 ns of both start-up rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up (ns)
+     - ff_hot_low
+     - ss_hot_rclow
+     - ss_cold_rclow
+     - ff_cold_rchigh
+     - ff_hot_rchigh
+   * - discharged
+     - 133
+     - 135
+     - 125
+     - 137
+     - 183
+   * - after 2 us off
+     - 133
+     - 133
+     - 123
+     - 137
+     - 191
+   * - after 4 us off
+     - 132
+     - 134
+     - 123
+     - 137
+     - 191
