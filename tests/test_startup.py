@@ -91,7 +91,8 @@ def test_power_cycle_times_the_settle_from_the_return_ramp(bench, toff):
 
 
 def test_power_cycle_with_a_rail_late_past_the_limit(bench):
-    # vddq settles 2.4 us after the return's 90% point, so the figure must fail the 2000 ns row
+    # vddq steps 2.4 us after the return's 90% point and settles about 2.6 us after it, past the
+    # 2000 ns row
     toff = 2e-6
     start = return_start(toff)
     figures = bench("startup", "top_settling_swing.spice", vdd=1.62, fin=0.5e9, vin=0.2, toff=toff,
