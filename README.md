@@ -203,7 +203,7 @@ The runs in CI count the fault reruns: eight swing runs for the two bias faults,
 
 The whole of `.ci/run` on a clean clone of commit 6a3496f, package installs included, took 12 min 24 s of wall time on 8 cores (AMD EPYC) and 67.8 CPU-minutes (66.5 user and 1.3 system) on 2026-12-21, against 27 min 42 s and 166 CPU-minutes for the clean-clone run of 71fdc49 on the same machine type. That is 34% of the 200 CPU-minute budget. On 2 cores it would take about 34 minutes at this machine's speed, or about 68 minutes on a machine half as fast, inside CI's 120. It is 0.41 of the run before, but the two runs were made in different sittings. A second clean-clone run, of b3d9559, whose changes after 6a3496f are comments and documents, gave the same figures in 13 min 35 s and 77.6 CPU-minutes, so runs of the same commit on this machine differ by about 15%. The per-bench ratio above, 0.53, is the one measured in a single sitting. The clean-clone run of 0664aee took 13 min 16 s and 73.1 CPU-minutes and ended SIGNOFF FAIL on the mode-change settle row (design failure log). 6a3496f mends that by starting each of the bench's edge searches one step cap after the last edge, which adds no simulation, and the per-bench times were not measured again after it. The MOSFET count of a whole-circuit run fell from 194 to 127: the merge took 71 instances out of div2a, and the mux gained four devices.
 
-The power-down row adds eight start-up runs, each of which simulates the first start, the 2 us on and the time off before the timed return. At tt a run took 262 CPU-seconds after 2 us off and 343 after 4 us off, against 112 for the start from a discharged circuit (`signoff sim -j 1` on the circuit of 8394f75, one run at a time, on an 8-core Intel Xeon at 2.0 GHz on 2026-12-22, schematic with div2a extracted), so the row costs about 40 CPU-minutes over the four corners on that machine. The whole of `.ci/run` on a clean clone of commit 8394f75, package installs included, took 28 min 9 s of wall time on that machine and 171.7 CPU-minutes (169.8 user and 1.9 system) on 2026-12-22, 86% of the 200 CPU-minute budget. That machine ran the start-up bench from a discharged circuit 1.54 times slower than the AMD EPYC above (112 against 72.6 CPU-seconds at tt), so its figure is not comparable with the AMD runs. On 2 cores it would take about 86 minutes at that machine's speed, inside CI's 120.
+The power-down row adds eight start-up runs, each of which simulates the first start, the 2 us on and the time off before the timed return. At tt a run took 262 CPU-seconds after 2 us off and 343 after 4 us off, against 112 for the start from a discharged circuit (`signoff sim -j 1` on the circuit of 8394f75, one run at a time, on an 8-core Intel Xeon at 2.0 GHz on 2026-12-22, schematic with div2a extracted), so the row costs about 40 CPU-minutes over the four corners on that machine. The whole of `.ci/run` on a clean clone of commit 8394f75, package installs included, took 28 min 9 s of wall time on that machine and 171.7 CPU-minutes (169.8 user and 1.9 system) on 2026-12-22, 86% of the 200 CPU-minute budget. A second clean-clone run, of e6be56c, whose circuit is the same and whose sign-off tables agree with it to the printed digit, took 33 min 51 s and 205.5 CPU-minutes (203.2 user and 2.2 system) on the same machine later that day, over the budget, so ci-time is on the pending list. The start-up deck of each commit, run side by side at tt, took 114.8 and 114.5 CPU-seconds, so the spread is the machine's. That machine ran the start-up bench from a discharged circuit 1.54 times slower than the AMD EPYC above (112 against 72.6 CPU-seconds at tt), so its figure is not comparable with the AMD runs. On 2 cores it would take about 86 to 103 minutes at that machine's speed, inside CI's 120 with little margin.
 
 The cut comes from these changes, each measured at tt before and after in development runs of 2026-12-21 with `signoff sim -j 1`, on the schematic with div2a extracted, while other runs shared the machine (design failure log, Run-time cut and the divide-by-4 pattern):
 
